@@ -1,0 +1,67 @@
+# 8-bit SAR ADC on SKY130
+# Tools: ngspice, Icarus Verilog, Yosys and signoff on PATH, and the kit in $PDK_ROOT.
+
+export PDK_ROOT ?= /opt/pdk
+export TMPDIR := /tmp
+
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/sar_adc.toml
+
+.PHONY: all venv cosim guard cdac test signoff ci convert sampler-sweep clean
+
+all: venv logic cosim guard cdac
+
+include logic/logic.mk
+
+# Python for the benches and tests
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# RTL of the logic for d_cosim in the long benches
+cosim: build/logic/sar_logic_cosim.vvp
+
+build/logic/sar_logic_cosim.vvp: benches/sar_logic_cosim.sv rtl/sar_logic.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ benches/sar_logic_cosim.sv rtl/sar_logic.sv
+
+# Time-step guard of the decision benches
+guard: build/benches/decision_guard.spice
+
+build/benches/decision_guard.spice: scripts/gen_guard.py
+	$(PYTHON_BASE) scripts/gen_guard.py $@
+
+# The DAC netlist is committed; this checks that it is what its generator types out.
+cdac: build/cdac/sar_cdac.spice
+	cmp build/cdac/sar_cdac.spice spice/sar_cdac.spice
+
+build/cdac/sar_cdac.spice: scripts/gen_cdac.py
+	mkdir -p build/cdac
+	$(PYTHON_BASE) scripts/gen_cdac.py $@
+
+test: venv logic
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+# What CI runs; the pending list is printed whatever the verdict
+ci: all test
+	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Convert the eight test inputs at typical and print the codes
+convert: all
+	signoff sim $(CONFIG) convert_tt --corner tt
+
+# Sampler gate resistance at ss_cold and hold leakage at ff_hot, outside CI
+sampler-sweep: all
+	signoff sim benches/characterisation.toml sampler_sweep --corner ss_cold
+	signoff sim benches/characterisation.toml sampler_sweep --corner ff_hot
+
+clean:
+	rm -rf build

@@ -1,0 +1,64 @@
+Bias start-up from a 10 us supply ramp
+
+* supplies, ramped for the transient and at their DC values for the op
+VSUP VDDS 0 DC {vdd} PWL(0 0 10u {vdd})
+RSUP VDDS VDD 10
+VREFS VREFS 0 DC {vref} PWL(0 0 10u {vref})
+RREF VREFS VREF 1k
+VGND VSS 0 0
+
+* preamp inputs at VREF/2 through 10 kOhm
+RMID1 VREF VMID 1meg
+RMID2 VMID VSS 1meg
+RINP VMID INP 10k
+RINN VMID INN 10k
+
+Xbias VBP VDD VSS sar_bias
+Xpre INP INN OUTP OUTN VBP VDD VSS sar_preamp
+COUTP OUTP VSS 10f
+COUTN OUTN VSS 10f
+CWIRE_VBP VBP VSS 5f
+
+* The nodeset steers the op to the live state. With uic ngspice would also start the
+* transient from it, so the ic puts the same nodes back at 0 V.
+.nodeset v(VBP)={vdd-1} v(xbias.vbn)=0.5 v(xbias.sense)=0
+.ic v(VBP)=0 v(xbias.vbn)=0 v(xbias.sense)=0
+
+* Trapezoidal integration rings on the supply current once the loop is still.
+.option method=gear
+
+.control
+set num_threads=1
+
+* live state
+op
+let ilive = -i(vsup)
+let iref = @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
+let ileak = @m.xbias.xsi.msky130_fd_pr__nfet_01v8[id]
+if iref < 50e-9
+  echo "error: the op did not find the live state"
+  quit 1
+end
+let live_current_ua = ilive * 1e6
+let leak_pct = 100 * abs(ileak) / iref
+let unit_current_ua = @m.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] * 1e6
+let bias_current_ua = unit_current_ua + iref * 1e6 + @m.xbias.xsu1.msky130_fd_pr__pfet_01v8[id] * 1e6
+echo "live_current_ua = $&live_current_ua"
+echo "leak_pct = $&leak_pct"
+echo "unit_current_ua = $&unit_current_ua"
+echo "bias_current_ua = $&bias_current_ua"
+set live = "$&ilive"
+
+* ramp from every node at 0 V
+save i(vsup)
+tran 20n 150u 0 100n uic
+
+* A current still outside the band at 150 us gives settle_us = 150.
+let err = abs(-i(vsup) / $live - 1)
+let outside = err gt 0.02
+let settle_us = vecmax(time * outside) * 1e6
+let final_error_pct = 100 * err[length(err) - 1]
+echo "final_error_pct = $&final_error_pct"
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -1,0 +1,88 @@
+"""Comparator offset before and after the production trim, at one corner and sample.
+
+The trim is searched at 1.8 V and 27 C on the corner's process and mismatch sample, then the
+trip input of the whole decision path is found at the corner's own supply and temperature.
+Transistor noise is absent from ngspice transients, so every step takes one decision.
+"""
+
+import argparse
+import sys
+
+from sarbench.adc import deck_at
+from sarbench.measure import LSB
+from sarbench.spice import Corner, Session, SimulationError
+from sarbench.trim import TRIM_MID, search, trim_input, trip_point
+
+TRIM_VDD = 1.8
+TRIM_TEMP = 27
+
+# design value of the threshold ladder's step
+NOMINAL_STEP = 0.8e-3
+
+
+class TestMode(Session):
+    """DEC at TCODE = 128 for a held input and a trim code, in one ngspice session."""
+
+    # the hold starts at 0.5 us and the decision is latched from 1 us
+    DECISION = [
+        "reset",
+        "tran 20n 1.5u",
+        "meas tran m_supply find v(VDD) at=0.2u",
+        "meas tran m_sample find v(SAMPLE) at=0.9u",
+        "meas tran m_dec find v(DEC) at=1.45u",
+        'echo "supply = $&m_supply"',
+        'echo "sample_held = $&m_sample"',
+        'echo "dec = $&m_dec"',
+    ]
+
+    def __init__(self, corner, name, header):
+        super().__init__(corner.folder / "runs", name, deck_at("decision.sp", header, corner.netlist))
+
+    def decide(self, vin, trim):
+        commands = [f"alterparam vin_dc = {vin:.9g}", f"alterparam trim = {trim:d}"] + self.DECISION
+        figures = self.run(commands, ["supply", "sample_held", "dec"])
+        if figures["sample_held"] > figures["supply"] / 2:
+            raise SimulationError("test mode did not hold the input")
+        return figures["dec"] > figures["supply"] / 2
+
+
+def production_trim(corner, decisions=1, step=NOMINAL_STEP):
+    """The trim code found at 1.8 V and 27 C on the corner's process and mismatch sample."""
+    vin = trim_input(corner.vref, step)
+    with TestMode(corner, "trim", corner.header_at(TRIM_VDD, TRIM_TEMP)) as tester:
+        return search(lambda trim: tester.decide(vin, trim), decisions)
+
+
+def trip(tester, trim, centre, window, resolution=20e-6):
+    return trip_point(lambda vin: tester.decide(vin, trim), centre - window, centre + window, resolution)
+
+
+def main(argv=sys.argv[1:]):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--decisions", type=int, default=1, help="decisions per trim step")
+    args = parser.parse_args(argv)
+
+    try:
+        corner = Corner()
+        code = production_trim(corner, args.decisions)
+        centre = corner.vref / 2
+        with TestMode(corner, "corner", corner.header) as tester:
+            after = trip(tester, code, centre, window=6e-3) - centre
+            before = trip(tester, TRIM_MID, centre, window=40e-3, resolution=50e-6) - centre
+            decisions = tester.batches
+    except (SimulationError, ValueError) as error:
+        message = str(error).replace("=", " is ")
+        print(f"trim: {message}", file=sys.stderr)
+        return 1
+
+    print(f"trim_code = {code}")
+    print(f"offset_mv = {after * 1e3:.4f}")
+    print(f"offset_lsb = {abs(after) / LSB:.4f}")
+    print(f"offset_before_mv = {before * 1e3:.4f}")
+    print(f"offset_before_lsb = {before / LSB:.4f}")
+    print(f"decisions_at_corner = {decisions - 1}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

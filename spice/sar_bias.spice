@@ -1,0 +1,36 @@
+* sar_bias: beta-multiplier reference for the bias bus, with start-up
+.subckt sar_bias VBP VDD VSS
+
+* PMOS mirror
+XMP1 vbn VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit device of the bias bus, feeds the NMOS diode
+XMP2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit device as the VBP diode, 0.25 uA at tt
+
+* NMOS pair, K = 8
+XMN1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; W/L = 2 keeps 0.25 uA in weak inversion, I near n Vt ln(K) / R
+XMN2A VBP vbn src VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; eight copies of XMN1 set K
+XMN2B VBP vbn src VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMN1
+XMN2C VBP vbn src VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMN1
+XMN2D VBP vbn src VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMN1
+XMN2E VBP vbn src VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMN1
+XMN2F VBP vbn src VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMN1
+XMN2G VBP vbn src VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMN1
+XMN2H VBP vbn src VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMN1
+
+* degeneration, about 285 kOhm
+XR1 src r1 VSS sky130_fd_pr__res_high_po w=1 l=218 ; length trimmed for 0.25 uA at tt
+XR2 r1 r2 VSS sky130_fd_pr__res_high_po w=1 l=218 ; segment
+XR3 r2 r3 VSS sky130_fd_pr__res_high_po w=1 l=218 ; segment
+XR4 r3 VSS VSS sky130_fd_pr__res_high_po w=1 l=218 ; segment
+
+* start-up
+XSU1 VDD vbn su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; longest device, three in series limit the running current
+XSU2 su1 vbn su2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up segment
+XSU3 su2 vbn sense VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up segment
+XSD sense vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMN1, sinks up to the reference current, 3x the pull-up at ff_hot
+XSI VBP sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; start-up injection, L = 2 keeps its off leakage in the pA range
+
+* decoupling
+XC1 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF to VDD holds the tail Vsg through kickback and supply noise
+XC2 vbn VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF keeps vbn low while VDD ramps, so the pull-up is strong early
+
+.ends sar_bias

@@ -1,0 +1,18 @@
+# StrongARM decisions need a 50 ps time step
+
+## What was seen
+The first runs of the comparator bench used `tran 0.1n 3.1u 0 2n`. After CMPCLK rose, DECN and DECP sat together near 0.8 V for about 70 ns, alternating by a few mV from one time step to the next, while 20 uA flowed through the latch. They then resolved to the wrong side for +0.47 mV. The latch read 0.67 uW at tt, the trip point came out at +10 mV, and a -0.47 mV decision started from DEC = 1 never fell.
+
+## Cause
+The regeneration time constant of the latch is below 100 ps. With a 2 ns step the trapezoidal rule turns the growing mode into one that changes sign every step and hardly grows, so the balance point looks stable. The decision finally comes out of numerical error, not out of the input. The truncation error check does not catch it, because nothing moves while the latch sits at its balance point.
+
+## Fix
+Every transient with a decision limits the step to 50 ps (`tran 5p T 0 50p`). With a single decision at +0.47 mV the decision time was 1.185, 1.186, 1.186 and 1.196 ns at tt for 5, 10, 20 and 50 ps, 3.296 to 3.304 ns at ss_cold and 0.923 to 0.926 ns at ff_hot. At 100 ps it moved by 7% at ff_hot. The bench at tt then gave a trip point of -0.013 mV and 0.10 uW for the latch, so the 20 uA had been an artefact as well.
+
+Any bench that includes sar_latch needs the same limit. A converter bench with a 20 ns step will take decisions that do not follow the input.
+
+## What else changed on the way
+While the step was still too long we blamed the +10 mV trip point on the NOR set-reset latch that sat directly on DECN and DECP, because its two gates are in opposite states and load the two nodes differently. We added the isolation inverters and a NAND latch. With the 50 ps step the NOR version also decides both signs, so that was not the fix. It is kept because it cuts the dependence of the trip point on the previous decision from 0.21 mV to 0.027 mV at the preamp input (trip points searched from DEC = 0 and from DEC = 1 at tt).
+
+## How it was shown
+All figures are from the schematic, with `signoff sim build/dev/comparator/x.toml BENCH --corner CORNER` on scratch copies of the comparator bench under build/dev/comparator/ (wave.sp for the waveforms, tmax.sp for the step sweep, hyst.sp with nor/ for the NOR comparison), which are not kept.
