@@ -9,9 +9,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all venv cosim guard cdac test signoff ci convert sampler-sweep clean
+.PHONY: all venv cosim guard cdac threshold test signoff ci convert sampler-sweep clean
 
-all: venv logic cosim guard cdac
+all: venv logic cosim guard cdac threshold
 
 include logic/logic.mk
 
@@ -30,11 +30,18 @@ build/logic/sar_logic_cosim.vvp: benches/sar_logic_cosim.sv rtl/sar_logic.sv
 	mkdir -p build/logic
 	iverilog -g2012 -o $@ benches/sar_logic_cosim.sv rtl/sar_logic.sv
 
-# Time-step guard of the decision benches
-guard: build/benches/decision_guard.spice
+# Time-step guards of the benches whose decisions and logic must be right
+GUARDS := build/benches/guard_convert.spice build/benches/guard_decision.spice build/benches/guard_power.spice
+guard: $(GUARDS)
 
-build/benches/decision_guard.spice: scripts/gen_guard.py
-	$(PYTHON_BASE) scripts/gen_guard.py $@
+build/benches/guard_convert.spice: scripts/gen_guard.py
+	$(PYTHON_BASE) scripts/gen_guard.py --period 16 --first 5 --count 8 --clock-first 0.5 --clock-count 16 $@
+
+build/benches/guard_decision.spice: scripts/gen_guard.py
+	$(PYTHON_BASE) scripts/gen_guard.py --period 2 --first 1 --count 1 $@
+
+build/benches/guard_power.spice: scripts/gen_guard.py
+	$(PYTHON_BASE) scripts/gen_guard.py --period 100 --first 5 --count 8 --clock-first 0.5 --clock-count 16 $@
 
 # The DAC netlist is committed; this checks that it is what its generator types out.
 cdac: build/cdac/sar_cdac.spice
@@ -43,6 +50,14 @@ cdac: build/cdac/sar_cdac.spice
 build/cdac/sar_cdac.spice: scripts/gen_cdac.py
 	mkdir -p build/cdac
 	$(PYTHON_BASE) scripts/gen_cdac.py $@
+
+# The threshold ladder is committed too, with the same check.
+threshold: build/threshold/sar_threshold.spice
+	cmp build/threshold/sar_threshold.spice spice/sar_threshold.spice
+
+build/threshold/sar_threshold.spice: scripts/gen_threshold.py
+	mkdir -p build/threshold
+	$(PYTHON_BASE) scripts/gen_threshold.py -o $@
 
 test: venv logic
 	$(PYTHON) -m pytest -q tests

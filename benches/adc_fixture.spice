@@ -1,4 +1,4 @@
-* bench sources around the converter, set by vin_dc, trim, test, start_delay, start_width, start_period and c0 to c7
+* bench sources around the converter, set by the deck's .param lines (vin0 to vin7, trim, test, START, c0 to c7)
 
 .param edge=5n
 .func bit(code, index) {floor(code/pow(2, index)) - 2*floor(code/pow(2, index + 1))}
@@ -9,8 +9,14 @@ VDD VDD 0 {vdd}
 VREFS VREFS 0 {vref}
 RREF VREFS VREF 1k
 
-* input through the 10 kOhm source
-VVIN VINS 0 {vin_dc}
+* input through the 10 kOhm source, stepping through vin0 to vin7 every vin_period from vin_first
+VVIN VINS 0 pwl(0 {vin0} {vin_first} {vin0} {vin_first + edge} {vin1}
++ {vin_first + vin_period} {vin1} {vin_first + vin_period + edge} {vin2}
++ {vin_first + 2*vin_period} {vin2} {vin_first + 2*vin_period + edge} {vin3}
++ {vin_first + 3*vin_period} {vin3} {vin_first + 3*vin_period + edge} {vin4}
++ {vin_first + 4*vin_period} {vin4} {vin_first + 4*vin_period + edge} {vin5}
++ {vin_first + 5*vin_period} {vin5} {vin_first + 5*vin_period + edge} {vin6}
++ {vin_first + 6*vin_period} {vin6} {vin_first + 6*vin_period + edge} {vin7})
 RVIN VINS VIN 10k
 
 * 1 MHz clock through 50 Ohm with 2 ns edges, first rising edge at 0.5 us

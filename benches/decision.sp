@@ -1,6 +1,6 @@
 Test-mode decision at TCODE = 128, driven one input and trim code at a time by sarbench.offset
 .include $ROOT/spice/sar_afe.spice
-.include $ROOT/build/benches/decision_guard.spice
+.include $ROOT/build/benches/guard_decision.spice
 
 * The logic's test-mode outputs come from sources behind the 2 kOhm of a dfrtp_1: the input is
 * held at 0.5 us with the DAC at code 128, and CMPCLK rises at 1 us for the first decision. An

@@ -3,7 +3,8 @@ DAC steps at the major carries, forced in test mode in one hold of VREF/2
 .include $ROOT/benches/adc_fixture.spice
 
 * test mode with START held high, each pair of codes adjacent in time
-.param vin_dc={vref/2}
+.param vin0={vref/2} vin1={vref/2} vin2={vref/2} vin3={vref/2} vin4={vref/2} vin5={vref/2} vin6={vref/2} vin7={vref/2}
+.param vin_first=1 vin_period=1
 .param trim=32 test=1
 .param start_delay=1u start_width=1 start_period=2
 .param c0=128 c1=127 c2=64 c3=63 c4=32 c5=31 c6=0 c7=255

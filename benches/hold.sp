@@ -68,9 +68,10 @@ CDEC DEC 0 5f
 .control
 set num_threads=1
 save v(VINS) v(xafe.top) v(VREF)
-let worst = 0
-let worst_pedestal = 0
-let a_min = 1
+* Each tran makes a new current plot, so the running worst cases are kept in variables.
+set worst = 0
+set worst_pedestal = 0
+set a_min = 1
 foreach k 4 39 74 110 145 181 216 251
   alterparam code = $k
   reset
@@ -88,18 +89,20 @@ foreach k 4 39 74 110 145 181 216 251
   echo "error_mv_$k = $&error"
   echo "pedestal_mv_$k = $&pedestal"
   echo "a_$k = $&a"
-  if abs(error) > worst
-    let worst = abs(error)
+  let size = abs(error)
+  if size > $worst
+    set worst = "$&size"
   end
-  if abs(pedestal) > worst_pedestal
-    let worst_pedestal = abs(pedestal)
+  let size = abs(pedestal)
+  if size > $worst_pedestal
+    set worst_pedestal = "$&size"
   end
-  if a < a_min
-    let a_min = a
+  if a < $a_min
+    set a_min = "$&a"
   end
 end
-echo "max_error_mv = $&worst"
-echo "max_pedestal_mv = $&worst_pedestal"
-echo "a = $&a_min"
+echo "max_error_mv = $worst"
+echo "max_pedestal_mv = $worst_pedestal"
+echo "a = $a_min"
 .endc
 .end

@@ -1,11 +1,13 @@
 Whole converter power over three frames at 10 kS/s
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/benches/adc_fixture.spice
+.include $ROOT/build/benches/guard_power.spice
 
-* one START every 100 us, each three periods long
-.param vin_dc=0.3
+* one START every 100 us, each three periods long, frames from 2 us
+.param vin0=0.3 vin1=0.3 vin2=0.3 vin3=0.3 vin4=0.3 vin5=0.3 vin6=0.3 vin7=0.3
+.param vin_first=1 vin_period=1
 .param trim=32 test=0
-.param start_delay=1u start_width=3u start_period=100u
+.param start_delay=2u start_width=3u start_period=100u
 .param c0=0 c1=0 c2=0 c3=0 c4=0 c5=0 c6=0 c7=0
 
 XADC VIN VREF CLK RST_N START TEST TCODE7 TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0
@@ -19,28 +21,28 @@ save i(VDD) i(VREFS) v(VREFS) v(DONE) v(xadc.xafe.vbp) v(VDD)
 op
 let headroom = v(VDD) - v(xadc.xafe.vbp)
 echo "bias_vsg = $&headroom"
-if headroom < 0.3
+if headroom lt 0.3
   echo "the bias is in its zero-current state"
   quit 1
 end
 
-tran 10n 301u
+tran 20n 302u
 
 * each frame must have converted
-meas tran done_low1 find v(DONE) at=8u
-meas tran done_low2 find v(DONE) at=108u
-meas tran done_low3 find v(DONE) at=208u
+meas tran done_low1 find v(DONE) at=9u
+meas tran done_low2 find v(DONE) at=109u
+meas tran done_low3 find v(DONE) at=209u
 meas tran supply find v(VDD) at=1u
 let half = supply/2
-if done_low1 > half | done_low2 > half | done_low3 > half
+if done_low1 gt half or done_low2 gt half or done_low3 gt half
   echo "a frame did not convert"
   quit 1
 end
 
 let pvdd = -v(VDD)*i(VDD)
 let pvref = -v(VREFS)*i(VREFS)
-meas tran e_vdd integ pvdd from=1u to=301u
-meas tran e_vref integ pvref from=1u to=301u
+meas tran e_vdd integ pvdd from=2u to=302u
+meas tran e_vref integ pvref from=2u to=302u
 let vdd_uw = e_vdd/300u*1e6
 let vref_uw = e_vref/300u*1e6
 let total = vdd_uw + vref_uw

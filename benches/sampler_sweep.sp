@@ -38,14 +38,25 @@ dc VGATE 0 1.2 0.01
 let resistance = 1m/abs(i(VDELTA))/1k
 let rmax = vecmax(resistance)
 echo "max_resistance_kohm = $&rmax"
+foreach level 0 100 200 300 400 500 600 700 800 900 1000 1100 1200
+  let at = $level/1000
+  meas dc r_at find resistance at=$&at
+  echo "resistance_kohm_$level = $&r_at"
+end
 
 dc VLEAK 0 1.2 0.01
 let leak = abs(i(VTOP))*1e12
 let lmax = vecmax(leak)
 echo "max_leakage_pa = $&lmax"
+foreach level 0 100 200 300 400 500 600 700 800 900 1000 1100 1200
+  let at = $level/1000
+  meas dc l_at find leak at=$&at
+  echo "leakage_pa_$level = $&l_at"
+end
 
 * input levels in mV, so that figure names carry no decimal point
-let taumax = 0
+* Each tran makes a new current plot, so the running maximum is kept in a variable.
+set taumax = 0
 foreach level 20 100 200 300 400 500 600 700 800 900 1000 1100 1170
   alterparam vlevel_mv = $level
   reset
@@ -54,10 +65,10 @@ foreach level 20 100 200 300 400 500 600 700 800 900 1000 1100 1170
   meas tran crossing when v(xafe.top)=$&target rise=1
   let tau = (crossing - 0.2u)*1e6
   echo "tau_us_$level = $&tau"
-  if tau > taumax
-    let taumax = tau
+  if tau > $taumax
+    set taumax = "$&tau"
   end
 end
-echo "max_tau_us = $&taumax"
+echo "max_tau_us = $taumax"
 .endc
 .end

@@ -17,3 +17,5 @@ Two other variants were tried and dropped. An LVT cascode with its body on VDD l
 
 ## How it was shown
 All figures are from the schematic, with `signoff sim build/dev/comparator/x.toml BENCH --corner CORNER` on scratch decks under build/dev/comparator/ (dc.sp for the first preamp, tri.sp and casc_c.sp for the load sweeps), which are not kept. The final figures come from `benches/comparator.sp` (see the characterisation note).
+
+The NMOS loads were later replaced by res_high_po segments of the bias resistor's unit, because at 125 C and 1.62 V their resistance rose with the output voltage and with the bias current until the outputs stuck near the supply (see "Preamp outputs stuck high when hot at low supply").
