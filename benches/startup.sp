@@ -42,11 +42,14 @@ end
 let live_current_ua = ilive * 1e6
 let leak_pct = 100 * abs(ileak) / iref
 let unit_current_ua = @m.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] * 1e6
-let bias_current_ua = unit_current_ua + iref * 1e6 + @m.xbias.xsu1.msky130_fd_pr__pfet_01v8[id] * 1e6
+let branch = @m.xbias.xsu1.msky130_fd_pr__pfet_01v8[id]
+let bias_current_ua = unit_current_ua + iref * 1e6 + branch * 1e6
+let startup_branch_pct = 100 * abs(branch) / iref
 echo "live_current_ua = $&live_current_ua"
 echo "leak_pct = $&leak_pct"
 echo "unit_current_ua = $&unit_current_ua"
 echo "bias_current_ua = $&bias_current_ua"
+echo "startup_branch_pct = $&startup_branch_pct"
 set live = "$&ilive"
 
 * ramp from every node at 0 V

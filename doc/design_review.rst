@@ -33,7 +33,8 @@ of the specification was eased for any of them.
        pfet_01v8_lvt (W = 4 um, L = 0.35 um) for the upper half. The series guard gate stays
        in reserve.
      - ``make sampler-sweep`` (gate resistance over 0 to 1.2 V at ss_cold, hold leakage at
-       ff_hot); the held_error row.
+       ff_hot), recorded in "Sampler resistance and hold leakage": at most 25 kOhm and a
+       0.163 us time constant at ss_cold, at most 23 pA at ff_hot; the held_error row.
    * - DR3
      - serious
      - A trim search on single decisions at VIN = VREF/2 truncates, so the residual offset can

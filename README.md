@@ -26,7 +26,29 @@ no layout yet) and from the sign-off run named in the last column. The logic is 
 sky130_fd_sc_hd netlist in convert_tt and power, and its RTL joined through ngspice d_cosim in the
 other whole-converter benches.
 
-RESULTS_TABLE
+| row of the specification | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| conversion_typical, code error after endpoint correction | 1 LSB | 0.43 | | | convert_tt |
+| conversion, after the production trim | 1 LSB | 0.43 | 0.56 | 0.56 | convert |
+| gain error before endpoint correction (goal) | | 1.62% | 0.81% | 1.62% | convert |
+| factor a = C_dac / (C_dac + C_p), smallest over the inputs | | 0.986 | 0.988 | 0.982 | hold |
+| held_error, pedestal and droop | 2 mV | 0.43 | 0.28 | 0.67 | hold |
+| offset after trim, worst of 20 mismatch samples | 0.5 LSB | 0.086 | see note | see note | trim |
+| offset before trim, 20 mismatch samples (goal) | | -3.9 to 1.7 LSB | | | trim |
+| trim_step, at -40, 27 and 125 C | 0.6 to 1.0 mV | 0.795 to 0.801 | 0.793 to 0.801 | 0.796 to 0.804 | trim_step |
+| trim_step_drift | 7% | 0.52% | 0.59% | 0.67% | trim_step |
+| dnl_carries | 0.5 LSB | 0.0011 | 0.0004 | 0.0005 | dnl |
+| dnl_carries_mismatch, worst of 20 samples | 0.5 LSB | 0.081 | | | dnl |
+| bias_startup | 50 us | 10.95 | 12.15 | 10.45 | startup |
+| power at 10 kS/s | 12 uW | 4.69 | | | power |
+| sndr, sndr_stretch, model_agreement | 45 dB, 47 dB, 1 LSB | not built | | | model |
+| logic_bench, logic_reset, flow and slack rows | | not built | | | logic, reset, flow |
+
+The figures come from `signoff sim signoff/sar_adc.toml BENCH --corner CORNER` runs of the
+current design (with `--samples 20` for the mismatch rows), made on 2026-12-25. The conversion
+codes at tt are 2, 38, 73, 110, 145, 182, 217 and 253 for the inputs centred on codes 4, 39,
+74, 110, 145, 181, 216 and 251, with the logic as transistors in convert_tt and as RTL in
+convert. Power is 3.98 uW from VDD and 0.71 uW from VREF. OFFSET_NOTE
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed
 with their reasons in `signoff/pending`, which CI prints.

@@ -29,6 +29,6 @@ The gain now stays between 3.9 and 6.0 at every condition. It is lowest at ff an
 The comparator benches with their fixed tail current were run again with the new loads, including the two hot low-supply conditions (ss_cold at 125 C and ff_hot at 1.62 V). Every decision was right. The gain was 5.69 and 4.00 and the decision time 3.11 and 1.88 ns at those two conditions. The full tables are in "Comparator characterisation", section "Results at the corners".
 
 ## How it was shown
-All figures are from the schematic. The operating points come from an op deck of sar_bias and sar_preamp with both inputs at 0.6 V, run with `signoff sim` at each condition through a scratch configuration, which is not kept. The failing figures before the change come from the same kind of deck. The bench figures come from `signoff sim benches/characterisation.toml BENCH --corner ss_cold --at temp=125` and `--corner ff_hot --at vdd=1.62` for the four comparator benches. The trim-step bench at ss, 1.62 V and 125 C, where the fault was found, is not among these runs.
+All figures are from the schematic. The operating points come from an op deck of sar_bias and sar_preamp with both inputs at 0.6 V, run with `signoff sim` at each condition through a scratch configuration, which is not kept. The failing figures before the change come from the same kind of deck. The bench figures come from `signoff sim benches/characterisation.toml BENCH --corner ss_cold --at temp=125` and `--corner ff_hot --at vdd=1.62` for the four comparator benches. The trim-step bench, where the fault was found, was run again after the change, as below.
 
 After the change, `signoff sim signoff/sar_adc.toml trim_step --corner ss_cold`, which finds the trip points at -40, 27 and 125 C at 1.62 V, gave a trim step of 0.801, 0.798 and 0.793 mV and a drift of 0.59%.
