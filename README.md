@@ -33,12 +33,12 @@ other whole-converter benches.
 | gain error before endpoint correction (goal) | | 1.62% | 0.81% | 1.62% | convert |
 | factor a = C_dac / (C_dac + C_p), smallest over the inputs | | 0.986 | 0.988 | 0.982 | hold |
 | held_error, pedestal and droop | 2 mV | 0.43 | 0.28 | 0.67 | hold |
-| offset after trim, worst of 20 mismatch samples | 0.5 LSB | 0.086 | see note | see note | trim |
-| offset before trim, 20 mismatch samples (goal) | | -3.9 to 1.7 LSB | | | trim |
+| offset after trim, worst of 20 mismatch samples | 0.5 LSB | 0.086 | 0.246 | 0.98, missed | trim |
+| offset before trim, 20 mismatch samples (goal) | | -3.9 to 1.7 LSB | -3.9 to 1.8 LSB | -4.4 to 2.2 LSB | trim |
 | trim_step, at -40, 27 and 125 C | 0.6 to 1.0 mV | 0.795 to 0.801 | 0.793 to 0.801 | 0.796 to 0.804 | trim_step |
 | trim_step_drift | 7% | 0.52% | 0.59% | 0.67% | trim_step |
 | dnl_carries | 0.5 LSB | 0.0011 | 0.0004 | 0.0005 | dnl |
-| dnl_carries_mismatch, worst of 20 samples | 0.5 LSB | 0.081 | | | dnl |
+| dnl_carries_mismatch, worst of 20 samples | 0.5 LSB | 0.081 | 0.078 | 0.084 | dnl |
 | bias_startup | 50 us | 10.95 | 12.15 | 10.45 | startup |
 | power at 10 kS/s | 12 uW | 4.69 | | | power |
 | sndr, sndr_stretch, model_agreement | 45 dB, 47 dB, 1 LSB | not built | | | model |
@@ -48,14 +48,18 @@ The figures come from `signoff sim signoff/sar_adc.toml BENCH --corner CORNER` r
 current design (with `--samples 20` for the mismatch rows), made on 2026-12-25. The conversion
 codes at tt are 2, 38, 73, 110, 145, 182, 217 and 253 for the inputs centred on codes 4, 39,
 74, 110, 145, 181, 216 and 251, with the logic as transistors in convert_tt and as RTL in
-convert. Power is 3.98 uW from VDD and 0.71 uW from VREF. OFFSET_NOTE
+convert. Power is 3.98 uW from VDD and 0.71 uW from VREF.
+
+The offset row is missed at ff_hot, where the comparator offset drifts by up to 4.6 mV between
+the trim at 1.8 V and 27 C and the corner. The cause and the attempts so far are in the design
+note "Offset after trim missed at ff_hot".
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed
 with their reasons in `signoff/pending`, which CI prints.
 
 ## Usage
 
-Convert the eight test inputs at the typical corner and print the codes (about 12 minutes, since
+Convert the eight test inputs at the typical corner and print the codes (about 20 minutes, since
 the logic runs as transistors):
 
 ```
