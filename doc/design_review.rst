@@ -69,10 +69,10 @@ of the specification was eased for any of them.
      - The offset budget left out the change of the pedestal between the trim point and the
        corner (0.18 to 0.5 mV).
      - A 0.3 mV line of its own in the offset budget.
-     - The offset row at ff_hot, which is still missed (0.98 LSB on the worst of 20 samples),
-       because the comparator offset itself drifts between the trim point and the corner. The
-       row is in the pending list, and the design note "Offset after trim missed at ff_hot"
-       records the cause.
+     - The offset row at ff_hot. With 20 mismatch samples there it is still missed (0.98 LSB
+       on the worst sample), because the comparator offset itself drifts between the trim point
+       and the corner. The miss is in the pending list, and the design note "Offset after trim
+       missed at ff_hot" records the cause.
    * - DR8
      - minor
      - Budgets divided by the nominal array, while cap low gives 19% less and cap high 22% more.

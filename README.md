@@ -50,9 +50,11 @@ codes at tt are 2, 38, 73, 110, 145, 182, 217 and 253 for the inputs centred on 
 74, 110, 145, 181, 216 and 251, with the logic as transistors in convert_tt and as RTL in
 convert. Power is 3.98 uW from VDD and 0.71 uW from VREF.
 
-The offset row is missed at ff_hot, where the comparator offset drifts by up to 4.6 mV between
-the trim at 1.8 V and 27 C and the corner. The cause and the attempts so far are in the design
-note "Offset after trim missed at ff_hot".
+The sign-off run draws the offset row's 20 mismatch samples at tt only, where the row is met.
+Run with 20 samples at ff_hot, the offset after trim misses the limit, because the comparator
+offset drifts by up to 4.6 mV between the trim at 1.8 V and 27 C and that corner. This miss is
+a row of the pending list, and the cause and the attempts so far are in the design note
+"Offset after trim missed at ff_hot".
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed
 with their reasons in `signoff/pending`, which CI prints.

@@ -11,6 +11,9 @@ sigma of 2.1 mV, and the drift does not follow the size of the offset. One sampl
 code 32 (no offset at 27 C) ends at +4.6 mV, and one trimmed to code 55 (-18 mV) moves by only
 1.7 mV.
 
+The sign-off run draws this row's mismatch samples at tt only, so it does not show the miss. It
+stands in the pending list as a project row of its own.
+
 ## Cause
 
 The comparator bench with 20 mismatch samples at ff_hot and at ff, 1.8 V, 27 C gives a drift
