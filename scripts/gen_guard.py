@@ -25,7 +25,7 @@ def window(edge_ns, start, stop, spacing):
     return [edge_ns + start + index * spacing for index in range(count + 1)]
 
 
-def corners(period_us, first_us, count, clock_first_us=None, clock_count=0):
+def corners(first_us, count, clock_first_us=None, clock_count=0):
     times = []
     for decision in range(count):
         times += window((first_us + decision) * 1000, *DECISION_WINDOW)
@@ -35,7 +35,7 @@ def corners(period_us, first_us, count, clock_first_us=None, clock_count=0):
 
 
 def guard(period_us, first_us, count, clock_first_us=None, clock_count=0):
-    times = corners(period_us, first_us, count, clock_first_us, clock_count)
+    times = corners(first_us, count, clock_first_us, clock_count)
     points = ["0 0"] + [f"{time:.2f}n {index % 2}" for index, time in enumerate(times)]
     points.append(f"{period_us * 1000:g}n 0")
     lines = ["+ " + " ".join(points[start:start + 10]) for start in range(0, len(points), 10)]

@@ -19,7 +19,7 @@ def test_convert_guard_is_monotonic_and_ends_at_the_period():
 
 
 def test_decision_windows_follow_cmpclk():
-    times = gen_guard.corners(16, 5, 8)
+    times = gen_guard.corners(5, 8)
     assert times[0] == 5000.5
     assert times[-1] == 12008.5
     assert 5008.5 in times and 5008.6 not in times
@@ -27,7 +27,7 @@ def test_decision_windows_follow_cmpclk():
 
 
 def test_clock_windows_follow_the_rising_edges():
-    times = gen_guard.corners(100, 5, 8, 0.5, 16)
+    times = gen_guard.corners(5, 8, 0.5, 16)
     assert 500.6 in times and 502.6 in times
     assert 15500.6 in times and 16500.6 not in times
     spacing = [later - earlier for earlier, later in zip(times, times[1:]) if 500 < earlier < 502.6]
