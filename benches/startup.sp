@@ -13,7 +13,9 @@ RMID2 VMID VSS 1meg
 RINP VMID INP 10k
 RINN VMID INN 10k
 
-Xbias VBP VDD VSS sar_bias
+* current probe: the bias alone from VDD
+VBIAS VDD VDDBIAS 0
+Xbias VBP VDDBIAS VSS sar_bias
 Xpre INP INN OUTP OUTN VBP VDD VSS sar_preamp
 COUTP OUTP VSS 10f
 COUTN OUTN VSS 10f
@@ -21,8 +23,8 @@ CWIRE_VBP VBP VSS 5f
 
 * The nodeset steers the op to the live state. With uic ngspice would also start the
 * transient from it, so the ic puts the same nodes back at 0 V.
-.nodeset v(VBP)={vdd-1} v(xbias.vbn)=0.5 v(xbias.sense)=0
-.ic v(VBP)=0 v(xbias.vbn)=0 v(xbias.sense)=0
+.nodeset v(VBP)={vdd-1} v(xbias.vbn)=0.5 v(xbias.started)={vdd}
+.ic v(VBP)=0 v(xbias.vbn)=0 v(xbias.started)=0
 
 * Trapezoidal integration rings on the supply current once the loop is still.
 .option method=gear
@@ -34,17 +36,20 @@ set num_threads=1
 op
 let ilive = -i(vsup)
 let iref = @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
-let ileak = @m.xbias.xsi.msky130_fd_pr__nfet_01v8[id]
 if iref < 50e-9
   echo "error: the op did not find the live state"
   quit 1
 end
+
+* Each start-up current is taken as channel, drain junction and GIDL added in
+* magnitude, since the junction leakage of XSI outweighs its channel.
+let xsi = abs(@m.xbias.xsi.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xsi.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xbias.xsi.msky130_fd_pr__pfet_01v8[igidl])
+let xss = abs(@m.xbias.xss.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xss.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xbias.xss.msky130_fd_pr__pfet_01v8[igidl])
 let live_current_ua = ilive * 1e6
-let leak_pct = 100 * abs(ileak) / iref
+let leak_pct = 100 * xsi / iref
 let unit_current_ua = @m.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] * 1e6
-let branch = @m.xbias.xsu1.msky130_fd_pr__pfet_01v8[id]
-let bias_current_ua = unit_current_ua + iref * 1e6 + branch * 1e6
-let startup_branch_pct = 100 * abs(branch) / iref
+let bias_current_ua = i(vbias) * 1e6
+let startup_branch_pct = 100 * (xss + xsi) / iref
 echo "live_current_ua = $&live_current_ua"
 echo "leak_pct = $&leak_pct"
 echo "unit_current_ua = $&unit_current_ua"

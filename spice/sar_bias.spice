@@ -23,14 +23,14 @@ XR3 r2 r3 VSS sky130_fd_pr__res_high_po w=1 l=218 ; segment
 XR4 r3 VSS VSS sky130_fd_pr__res_high_po w=1 l=218 ; segment
 
 * start-up
-XSU1 VDD vbn su1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; longest device, three in series limit the running current
-XSU2 su1 vbn su2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up segment
-XSU3 su2 vbn sense VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; pull-up segment
-XSD sense vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMN1, sinks up to the reference current, 3x the pull-up at ff_hot
-XSI VBP sense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; start-up injection, L = 2 keeps its off leakage in the pA range
+* While the loop is dead XSS is off and XCS holds started near VSS, so XSI pushes
+* current into vbn. Once the loop carries current XSS pulls started to VDD and XSI is
+* off. Nothing draws DC current from started, so the live state costs only leakage.
+XSS started VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit copy of XMP2, charges XCS in a few us once the loop runs
+XSI vbn started VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; injects about ten times the reference current, small drain keeps its junction leakage in the pA range
+XCS started VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF holds started below 0.1 V during the supply ramp against the gate of XSI and the drain of XSS
 
 * decoupling
 XC1 VBP VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; 1 pF to VDD holds the tail Vsg through kickback and supply noise
-XC2 vbn VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF keeps vbn low while VDD ramps, so the pull-up is strong early
 
 .ends sar_bias
