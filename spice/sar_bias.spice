@@ -27,7 +27,7 @@ XR4 r3 VSS VSS sky130_fd_pr__res_high_po w=1 l=218 ; segment
 * current into vbn. Once the loop carries current XSS pulls started to VDD and XSI is
 * off. Nothing draws DC current from started, so the live state costs only leakage.
 XSS started VBP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit copy of XMP2, charges XCS in a few us once the loop runs
-XSI vbn started VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short and wide enough to inject even from the 0.65 V that a supply collapse leaves on started
+XSI vbn started VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; short and wide enough to inject even from the 0.6 V that a supply collapse leaves on started
 XCS started VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 200 fF holds started below 0.1 V during the supply ramp against the gate of XSI and the drain of XSS
 
 * decoupling

@@ -4,7 +4,7 @@ Both traps were met while benches/startup.sp was being written, with the bias an
 
 ## The nodeset started the transient
 
-The live reference is an op with .nodeset on VBP, vbn and `sense`. In the first version of the bench the uic transient also started from those nodeset values (VBP at 0.62 V and vbn at 0.5 V at t = 0 at ss_cold) instead of 0 V, so it measured a loop that was already running. The waveform written by a scratch copy of the bench, run with `--corner ss_cold`, showed it. An .ic of 0 V on the same three nodes now overrides the nodeset for the transient, and the op still uses the nodeset.
+The live reference is an op with .nodeset on VBP, vbn and the start-up node (`sense` in the first start-up, `started` now). In the first version of the bench the uic transient also started from those nodeset values (VBP at 0.62 V and vbn at 0.5 V at t = 0 at ss_cold) instead of 0 V, so it measured a loop that was already running. The waveform written by a scratch copy of the bench, run with `--corner ss_cold`, showed it. An .ic of 0 V on the same three nodes now overrides the nodeset for the transient, and the op still uses the nodeset.
 
 ## Trapezoidal ringing on the supply current
 
