@@ -9,9 +9,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all venv cosim guard cdac threshold test signoff ci convert sampler-sweep clean
+.PHONY: all venv cosim guard cdac threshold core core-png test signoff ci convert sampler-sweep clean
 
-all: venv logic cosim guard cdac threshold
+all: venv logic cosim guard cdac threshold core
 
 include logic/logic.mk
 
@@ -58,6 +58,21 @@ threshold: build/threshold/sar_threshold.spice
 build/threshold/sar_threshold.spice: scripts/gen_threshold.py
 	mkdir -p build/threshold
 	$(PYTHON_BASE) scripts/gen_threshold.py -o $@
+
+# Drawn core: the Magic script places the kit's device generators and writes the GDS.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+core: build/core/sar_core.gds
+
+# Magic exits 0 even when the script stops on an error, so the GDS is removed first and checked after.
+build/core/sar_core.gds: layout/sar_core.tcl
+	rm -rf build/core
+	mkdir -p build/core
+	$(MAGIC) layout/sar_core.tcl < /dev/null > build/core/magic.log 2>&1
+	@grep -q "Generating output for cell sar_core" build/core/magic.log && test -s $@ || (cat build/core/magic.log; rm -f $@; exit 1)
+
+# Picture of the core for doc/layout.md, outside CI
+core-png: build/core/sar_core.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=build/core/sar_core.gds -rd png=doc/sar_core.png
 
 test: venv logic
 	$(PYTHON) -m pytest -q tests

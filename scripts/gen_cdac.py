@@ -15,10 +15,6 @@ RING_UNITS = 4 * CORE_SIDE + 4
 # group k holds 2**k units and is driven by BP_N(k+1); the termination unit is on BP_N0
 GROUPS = [(f"BP_N{k + 1}", f"B{k + 1}", 2 ** k) for k in range(8)] + [("BP_N0", "B0", 1)]
 
-# estimated wire loads
-WIRE_TOP_FF = 20.0
-WIRE_BOTTOM_FF_PER_UNIT = 1.0
-
 
 def driver_scale(units):
     """Driver width in multiples of the minimum pair, so each group settles alike."""
@@ -67,12 +63,6 @@ def netlist():
         lines.append(f"XCD_{index} VSS VSS sky130_fd_pr__cap_mim_m3_1 w={UNIT_W} l={UNIT_L}")
     lines.append("")
 
-    lines.append("* estimated wire loads")
-    lines.append(f"CWIRE_TOP TOP VSS {WIRE_TOP_FF:g}f ; estimated wire load, top-plate tree over the array")
-    for _, plate, units in GROUPS:
-        load = WIRE_BOTTOM_FF_PER_UNIT * units
-        lines.append(f"CWIRE_{plate} {plate} VSS {load:g}f ; estimated wire load, bottom-plate routing")
-    lines.append("")
     lines.append(".ends sar_cdac")
     return "\n".join(lines) + "\n"
 

@@ -22,8 +22,4 @@ XMP VIN SB TOP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.5
 XDN TOP SB TOP VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of XMN
 XDP TOP S TOP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of XMP
 
-* estimated wire loads
-CWIRE_S S VSS 2f ; estimated wire load, gate phase routing
-CWIRE_SB SB VSS 2f ; estimated wire load, gate phase routing
-
 .ends sar_sampler
