@@ -82,7 +82,9 @@ signoff: all
 
 # What CI runs; the pending list is printed whatever the verdict
 ci: all test
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; signoff run signoff/sar_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Convert the eight test inputs at typical and print the codes
 convert: all
