@@ -238,20 +238,23 @@ for {set c 0} {$c < $side} {incr c} {
 }
 
 # Top plates: one metal4 spine over each column, as wide as a via4 pad and running through every
-# gap, so every unit sees the same metal of TOP around it. The spines are fed at their top ends
-# through the dummy ring in metal5 and joined above the ring by a balanced binary tree in metal4.
+# gap, so every unit sees the same metal of TOP around it. Each spine turns into its channel in
+# the gap above the array and rises between the ring's units in narrow metal4; a wide metal5
+# riser over the ring's grounded plates doubled TOP's capacitance to VSS. A balanced binary tree
+# in metal4 above the ring joins the risers.
 set spine_bottom [expr {[uy 0] - $pitch_y / 2.0}]
 set spine_top [expr {[uy [expr {$side - 1}]] + $pitch_y / 2.0}]
-set feed_y [expr {[uy $side] + 2.4}]
+set channel_x [expr {($plate_right + $pitch_x + $plate_left) / 2.0}]
+set feed_y [expr {[uy $side] + 3.5}]
 set feed_step 1.6
 set feed_x {}
 for {set c 0} {$c < $side} {incr c} {
     set x [expr {[ux $c] + $top_x}]
+    set riser_x [expr {[ux $c] + $channel_x}]
     wire metal4 1.18 $x $spine_bottom $x $spine_top
-    via4 $x $spine_top
-    wire metal5 1.6 $x $spine_top $x $feed_y
-    via4 $x $feed_y
-    lappend feed_x $x
+    wire metal4 0.4 $x $spine_top $riser_x $spine_top
+    wire metal4 0.4 $riser_x $spine_top $riser_x $feed_y
+    lappend feed_x $riser_x
 }
 set level_y $feed_y
 while {[llength $feed_x] > 1} {
@@ -371,7 +374,7 @@ set sampler {
 set tracks {VSS TOP VIN SB S X2 X1 SAMPLE VDD}
 set column_pitch 5.0
 set first_x [expr {$root_x - 2.5 - 4 * $column_pitch}]
-set svss_y [expr {$root_y + 1.0}]
+set svss_y [expr {$root_y + 2.0}]
 
 # NMOS row hung above the sampler's VSS rail
 set n_height 0
