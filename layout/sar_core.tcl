@@ -238,39 +238,37 @@ for {set c 0} {$c < $side} {incr c} {
 }
 
 # Top plates: one metal4 spine over each column, as wide as a via4 pad and running through every
-# gap, so every unit sees the same metal of TOP around it. Each spine turns into its channel in
-# the gap above the array and rises between the ring's units in narrow metal4; a wide metal5
-# riser over the ring's grounded plates doubled TOP's capacitance to VSS. A balanced binary tree
-# in metal4 above the ring joins the risers.
+# gap, so every unit sees the same metal of TOP around it. A balanced binary tree in metal5 joins
+# the spines over the top four rows, where TOP's own plates and spines shield it; drawn above the
+# ring instead, the tree added about 20 fF from TOP to VSS.
 set spine_bottom [expr {[uy 0] - $pitch_y / 2.0}]
 set spine_top [expr {[uy [expr {$side - 1}]] + $pitch_y / 2.0}]
-set channel_x [expr {($plate_right + $pitch_x + $plate_left) / 2.0}]
-set feed_y [expr {[uy $side] + 3.5}]
-set feed_step 1.6
 set feed_x {}
 for {set c 0} {$c < $side} {incr c} {
     set x [expr {[ux $c] + $top_x}]
-    set riser_x [expr {[ux $c] + $channel_x}]
     wire metal4 1.18 $x $spine_bottom $x $spine_top
-    wire metal4 0.4 $x $spine_top $riser_x $spine_top
-    wire metal4 0.4 $riser_x $spine_top $riser_x $feed_y
-    lappend feed_x $riser_x
+    lappend feed_x $x
 }
-set level_y $feed_y
+set level_row [expr {$side - 4}]
+foreach x $feed_x {
+    via4 $x [uy $level_row]
+}
 while {[llength $feed_x] > 1} {
-    set next_y [expr {$level_y + $feed_step}]
+    set level_y [uy $level_row]
+    incr level_row
     set next_x {}
     foreach {left right} $feed_x {
         set middle [expr {($left + $right) / 2.0}]
-        wire metal4 0.4 $left $level_y $right $level_y
-        wire metal4 0.4 $middle $level_y $middle $next_y
+        wire metal5 1.6 $left $level_y $right $level_y
+        if {[llength $feed_x] > 2} {
+            wire metal5 1.6 $middle $level_y $middle [uy $level_row]
+        }
         lappend next_x $middle
     }
     set feed_x $next_x
-    set level_y $next_y
 }
-set root_x [lindex $feed_x 0]
 set root_y $level_y
+set root_x [lindex $feed_x 0]
 
 # ---------------------------------------------------------------------------
 # bottom-plate drivers below the array, one inverter a column, supplied from VREF
@@ -374,7 +372,7 @@ set sampler {
 set tracks {VSS TOP VIN SB S X2 X1 SAMPLE VDD}
 set column_pitch 5.0
 set first_x [expr {$root_x - 2.5 - 4 * $column_pitch}]
-set svss_y [expr {$root_y + 2.0}]
+set svss_y [expr {[uy $side] + 3.0}]
 
 # NMOS row hung above the sampler's VSS rail
 set n_height 0
@@ -489,7 +487,8 @@ foreach c {4 8} {
 }
 
 # trunk from the tree's root up to the TOP track
-wire metal4 0.4 $root_x $root_y $root_x $track_y(TOP)
+wire metal5 1.6 $root_x $root_y $root_x $track_y(TOP)
+via4 $root_x $track_y(TOP)
 via3 $root_x $track_y(TOP)
 set track_x1(TOP) [expr {min($track_x1(TOP), $root_x)}]
 set track_x2(TOP) [expr {max($track_x2(TOP), $root_x)}]
