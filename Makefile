@@ -59,7 +59,7 @@ build/threshold/sar_threshold.spice: scripts/gen_threshold.py
 	mkdir -p build/threshold
 	$(PYTHON_BASE) scripts/gen_threshold.py -o $@
 
-test: venv logic
+test: venv logic cosim
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -7,18 +7,18 @@ from sarbench.spice import ROOT, SimulationError
 INCLUDE = re.compile(r"(?m)^\.include\s+\$ROOT/(\S+)\s*$")
 
 
-def inline(text, depth=0):
+def inline(text, depth=0, root=ROOT):
     """Replace every '.include $ROOT/...' by the file it names, as signoff does for decks."""
     if depth > 8:
         raise SimulationError("includes nest too deep")
 
     def expand(match):
-        path = ROOT / match.group(1)
+        path = root / match.group(1)
         if not path.exists():
             raise SimulationError(f"{path} is missing; run make first")
-        return inline(path.read_text(), depth + 1)
+        return inline(path.read_text(), depth + 1, root)
 
-    return INCLUDE.sub(expand, text).replace("$ROOT", str(ROOT))
+    return INCLUDE.sub(expand, text).replace("$ROOT", str(root))
 
 
 def set_params(deck, **values):

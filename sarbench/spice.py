@@ -72,7 +72,53 @@ def retarget(header, vdd, temp):
     return text
 
 
-ERROR = re.compile(r"\berror\b|\bfailed\b|\bno such\b", re.IGNORECASE)
+COSIM_ARGS = re.compile(r"(sim_args\s*=\s*\[)([^\]]*)(\])", re.IGNORECASE)
+QUOTED = re.compile(r'"([^"]*)"')
+
+
+def link_cosim(deck, folder):
+    """Point every absolute path in a d_cosim sim_args list at a link in the run folder.
+
+    ngspice lowercases the whole netlist, sim_args included, so a path with a capital letter
+    would never open. The links have lowercase names and the deck names them relative to
+    the folder, which is where ngspice runs. A file that is missing fails here, because
+    ngspice often hangs in the transient when Icarus cannot load the logic.
+    """
+    folder = Path(folder)
+    names = {}
+
+    def relink(match):
+        argument = match.group(1)
+        if argument.startswith(("-", "+")):
+            return match.group(0)
+        path = Path(argument)
+        if not path.is_absolute():
+            if not (folder / path).exists():
+                raise SimulationError(f"{folder / path} is missing")
+            return match.group(0)
+        if not path.exists():
+            raise SimulationError(f"{path} is missing; run make first")
+        if path not in names:
+            name = f"cosim{len(names)}_{path.name.lower()}"
+            link = folder / name
+            if link.is_symlink() or link.exists():
+                link.unlink()
+            link.symlink_to(path)
+            names[path] = name
+        return f'"{names[path]}"'
+
+    def relink_list(match):
+        return match.group(1) + QUOTED.sub(relink, match.group(2)) + match.group(3)
+
+    return COSIM_ARGS.sub(relink_list, deck)
+
+
+# Icarus under d_cosim only warns when it cannot load the logic, and the run goes on
+# with the outputs stuck, so those messages void a run too.
+ERROR = re.compile(
+    r"\berror\b|\bfailed\b|\bno such\b|unable to open|mismatched xspice/co-simulator",
+    re.IGNORECASE,
+)
 
 
 def check_log(text, where):
@@ -95,6 +141,7 @@ class Session:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.timeout = timeout
+        deck = link_cosim(deck, self.folder)
         self.log = (self.folder / f"{name}.log").open("w")
         (self.folder / f"{name}.sp").write_text(deck)
         self.batches = 0
@@ -178,7 +225,7 @@ class Simulator:
     def run(self, deck, names):
         self.runs += 1
         path = self.folder / f"run{self.runs:03d}.sp"
-        path.write_text(deck)
+        path.write_text(link_cosim(deck, self.folder))
         try:
             result = subprocess.run(
                 ["ngspice", "-b", path.name],
