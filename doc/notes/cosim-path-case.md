@@ -3,12 +3,12 @@
 ## What was seen
 
 A clone of the project under a path with capital letters stopped at the first conversion of the
-convert bench, with DONE low neither during the conversion nor high after it. The logic had never
-run. A deck with the logic alone, run by hand from /tmp/CapTest, printed
-`/tmp/captest/logic.vvp: Unable to open input file.` and two warnings that the co-simulator had
-0 of the 13 inputs and 20 outputs, and then finished the transient with every output stuck low.
-ngspice returns no error for this. Twelve repeats of the same deck with the logic file missing
-hung at the start of the transient in eight runs, until the time-out.
+convert bench, with DONE low during the conversion and still low after it (DONE 0 during it,
+0 after it). The logic had never run. A deck with the logic alone, run by hand from /tmp/CapTest,
+printed `/tmp/captest/logic.vvp: Unable to open input file.` and two warnings that the
+co-simulator had 0 of the 13 inputs and 20 outputs, and then finished the transient with every
+output stuck low. ngspice returns no error for this. Of 32 runs of the same deck with the logic
+file missing, 11 hung at the start of the transient until the time-out.
 
 ## Cause
 
