@@ -9,7 +9,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all venv cosim guard cdac threshold test signoff ci convert sampler-sweep clean
+.PHONY: all venv cosim guard cdac threshold test signoff ci convert sampler-sweep crossings clean
 
 all: venv logic cosim guard cdac threshold
 
@@ -77,6 +77,17 @@ convert: all
 sampler-sweep: all
 	signoff sim benches/characterisation.toml sampler_sweep --corner ss_cold
 	signoff sim benches/characterisation.toml sampler_sweep --corner ff_hot
+
+# Shortest bench of each block at the crossings, outside CI, two runs at a time.
+# The table goes to build/crossings/table.md, and a budget missed there fails the target.
+CROSSING_BENCHES ?= sampler_sweep threshold startup hold comparator
+
+crossings: all
+	corners=$$($(PYTHON) -m sarbench.crossings --corners) || exit 1; \
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corners -j 2 --out build/crossings/run; \
+	status=$$?; \
+	$(PYTHON) -m sarbench.crossings build/crossings/run/spec build/crossings/table.md || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
