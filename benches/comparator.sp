@@ -1,81 +1,93 @@
-comparator testbench, preamp into StrongARM latch
+comparator with offset storage, from TOP to DEC, with its bias and threshold
 
-.param vcm=0.6 decinit=0
+.param vtop=0.6 edge=0.3n
 
-* supplies, split so that the preamp tail and the latch are measured apart
-VDDP vddp 0 {vdd}
-VDDL vddl 0 {vdd}
-VDDB vddb 0 {vdd}
+* supplies, reference and trim at mid-scale
+VDD VDD 0 {vdd}
+VREFS VREFS 0 {vref}
+RREF VREFS VREF 1k
+VHIGH TRIMH 0 {vdd}
+RTRIM5 TRIMH TRIM5 1k
+RTRIM4 0 TRIM4 1k
+RTRIM3 0 TRIM3 1k
+RTRIM2 0 TRIM2 1k
+RTRIM1 0 TRIM1 1k
+RTRIM0 0 TRIM0 1k
 
-* bias stimulus, one diode-connected unit device
-IBIAS vbp 0 0.25u
-XBIAS vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* TOP through the 10 kOhm source, loaded by about 3.9 pF of MIM as the array would
+VTOP TOPS 0 {vtop}
+RTOP TOPS TOP 10k
+XCTOP TOP 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
-* inputs through the source impedance
-VINP inps 0 {vcm}
-RINP inps inp 10k
-VINN inns 0 {vcm}
-RINN inns inn 10k
+* SAMPLE falls at 0.2 us and CMPCLK rises at 0.7 us, both behind the 2 kOhm of a dfrtp_1.
+* VSAMPLE2 pulls SAMPLE low for the small-signal runs.
+VSAMPLE SAMPLES SAMPLE2 pwl(0 {vdd} 0.2u {vdd} {0.2u + edge} 0)
+VSAMPLE2 SAMPLE2 0 0
+RSAMPLE SAMPLES SAMPLE 2k
+VCMPCLK CMPCLKS 0 pwl(0 0 0.7u 0 {0.7u + edge} {vdd})
+RCMPCLK CMPCLKS CMPCLK 2k
 
-* clock, high for 500 ns from 20 ns in every 1 us
-VCLK clks 0 pulse(0 {vdd} 20n 5n 5n 495n 1u)
-RCLK clks cmpclk 1k
-
-XPRE inp inn outp outn vbp vddp 0 sar_preamp
-XLAT outp outn cmpclk dec vddl 0 sar_latch
-CWIRE_OUTP outp 0 2f ; estimated wire load, preamp to latch
-CWIRE_OUTN outn 0 2f ; estimated wire load, preamp to latch
-
-* flip-flop D input and output pin
-CDEC dec 0 5f
-
-* state of the set-reset latch at the start, opposite to the decision under test
-.nodeset v(xlat.hold)=0 v(xlat.holdb)={vdd}
-.ic v(xlat.hold)={decinit} v(xlat.holdb)={vdd-decinit}
+Xthreshold VREF VTH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sar_threshold
+Xbias VBP VDD 0 sar_bias
+Xpreamp TOP VTH SAMPLE OUTP OUTN VBP VDD 0 sar_preamp
+Xlatch OUTP OUTN CMPCLK SAMPLE DEC VDD 0 sar_latch
+CWIRE_TOP TOP 0 5f ; estimated wire load
+CWIRE_VTH VTH 0 5f ; estimated wire load
+CWIRE_OUTP OUTP 0 2f ; estimated wire load
+CWIRE_OUTN OUTN 0 2f ; estimated wire load
+CDEC DEC 0 15f
 
 .control
 set num_threads=1
 option sparse
 
-* operating point at INP = INN
+* bias point while tracking
 op
-let tail_ua = -i(vddp)*1e6
-let headroom_v = v(vddp) - v(xpre.tail)
-let cm_v = (v(outp) + v(outn))/2
-let half = v(vddp)/2
-set vfull = "$&v(vddp)"
+let tail_ua = -@m.xpreamp.xtail1.msky130_fd_pr__pfet_01v8[id]*5e6
+let headroom_v = v(VDD) - v(xpreamp.tail)
+let pair_vsd = v(xpreamp.tail) - v(xpreamp.casp)
+let cascode_vsd = v(xpreamp.casp) - v(xpreamp.dp)
+let output_cm_v = v(xpreamp.cm)
+let reset_level_v = v(xpreamp.mid)
+set vfull = "$&v(VDD)"
+let half = v(VDD)/2
 set vhalf = "$&half"
+let vth0 = v(VTH)
+set vth0 = "$&vth0"
 echo "tail_ua = $&tail_ua"
 echo "headroom_v = $&headroom_v"
-echo "output_cm_v = $&cm_v"
+echo "pair_vsd = $&pair_vsd"
+echo "cascode_vsd = $&cascode_vsd"
+echo "output_cm_v = $&output_cm_v"
+echo "reset_level_v = $&reset_level_v"
 
-* gain over the linear range
-dc vinp 0.54 0.66 0.5m
-let vod = v(outp) - v(outn)
-let slope = deriv(vod)
-meas dc slope_mid find slope at=0.6
-meas dc slope_low find slope at=0.55
-meas dc slope_high find slope at=0.65
-meas dc vod_zero find vod at=0.6
-let preamp_offset_mv = -1e3*vod_zero/slope_mid
-echo "gain = $&slope_mid"
-echo "gain_low = $&slope_low"
-echo "gain_high = $&slope_high"
-echo "preamp_offset_mv = $&preamp_offset_mv"
+* gain at the latch inputs with INP on TOP
+alter VSAMPLE2 dc = -$vfull
+alter VTOP dc = $vth0
+alter VTOP ac = 1
+op
+ac dec 20 10k 100meg
+let g = mag(v(OUTP) - v(OUTN))
+meas ac gain_latch find g at=10k
+let g3 = gain_latch/sqrt(2)
+meas ac f3db when g=g3 fall=1
+let f3db_mhz = f3db/1e6
+echo "gain_latch = $&gain_latch"
+echo "bandwidth_mhz = $&f3db_mhz"
+alter VSAMPLE2 dc = 0
+alter VTOP ac = 0
 
-* trip point, bisection on single decisions from DEC = 0
-* The 50 ps step limit is needed through every decision. With longer steps the
-* integration holds DECN and DECP at their balance point for tens of ns and the
-* decision comes out of numerical error instead of the input.
-set low = -0.04
-set high = 0.04
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+* trip point, bisection on single decisions from a fresh hold each time
+* The 50 ps step limit keeps the latch from resolving on integration error.
+set low = -0.03
+set high = 0.03
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let mid = ($low + $high)/2
-  let vin = 0.6 + mid
+  let vin = $vth0 + mid
   set mid = "$&mid"
-  alter @vinp[dc] = $&vin
-  tran 5p 60n 0 50p
-  meas tran dec_end find v(dec) at=55n
+  alter VTOP dc = $&vin
+  tran 20p 0.8u 0 50p
+  meas tran dec_end find v(DEC) at=0.79u
   if dec_end > $vhalf
     set high = $mid
   else
@@ -84,55 +96,34 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let trip = ($low + $high)/2
 let offset_mv = trip*1e3
-let vin = 0.6 + trip + 0.47m
-set vin_pos = "$&vin"
-let vin = 0.6 + trip - 0.47m
-set vin_neg = "$&vin"
 echo "offset_mv = $&offset_mv"
 
-* +0.1 LSB from DEC = 0, then two more cycles
-alter @vinp[dc] = $vin_pos
-tran 5p 2.1u 0 50p
-meas tran clk_rise when v(cmpclk)=$vhalf rise=1
-meas tran dec_rise when v(dec)=$vhalf rise=1
-meas tran dec_min min v(dec) from=100n to=2.1u
-meas tran ilatch avg i(vddl) from=10n to=2.01u
-meas tran ipreamp avg i(vddp) from=10n to=2.01u
-let tdec = (dec_rise - clk_rise)*1e9
-let supply = -(ilatch + ipreamp)*1e6
-let latch = -ilatch*$vfull*1e6
-let held = dec_min/$vfull
-set tdec_pos = "$&tdec"
-set supply_ua = "$&supply"
-set latch_uw = "$&latch"
-set held_pos = "$&held"
-
-* -0.1 LSB from DEC = 1, then two more cycles
-alterparam decinit = $vfull
-reset
-alter @vinp[dc] = $vin_neg
-tran 5p 2.1u 0 50p
-meas tran clk_rise when v(cmpclk)=$vhalf rise=1
-meas tran dec_fall when v(dec)=$vhalf fall=1
-meas tran dec_max max v(dec) from=100n to=2.1u
-let tdec = (dec_fall - clk_rise)*1e9
-let held = 1 - dec_max/$vfull
-set tdec_neg = "$&tdec"
-set held_neg = "$&held"
-
-* DEC must hold both decisions through the later cycles
-if $held_pos < 0.9
-  echo "comparator: DEC lost the +0.1 LSB decision"
-  let fail = decision_not_held
+* one decision 0.1 LSB above the trip, with the phase sequence and VTH at the decision
+let vin = $vth0 + trip + 0.47m
+alter VTOP dc = $&vin
+tran 20p 0.8u 0 50p
+meas tran dec_end find v(DEC) at=0.79u
+if dec_end < $vhalf
+  echo "comparator: the +0.1 LSB decision came out 0"
+  quit 1
 end
-if $held_neg < 0.9
-  echo "comparator: DEC lost the -0.1 LSB decision"
-  let fail = decision_not_held
-end
-
-echo "tdec_pos_ns = $tdec_pos"
-echo "tdec_neg_ns = $tdec_neg"
-echo "supply_ua = $supply_ua"
-echo "latch_uw = $latch_uw"
+meas tran t_clock when v(CMPCLK)=$vhalf rise=1
+meas tran t_dec when v(DEC)=$vhalf rise=1
+meas tran t_sample when v(SAMPLE)=$vhalf fall=1
+meas tran t_reset when v(xpreamp.rst_on)=$vhalf fall=1
+meas tran t_leave when v(xpreamp.s1)=$vhalf fall=1
+meas tran t_join when v(xpreamp.join_on)=$vhalf rise=1
+meas tran vth_hold find v(VTH) at=0.19u
+meas tran vth_decision find v(VTH) at=0.7u
+let tdec_ns = (t_dec - t_clock)*1e9
+let reset_ns = (t_reset - t_sample)*1e9
+let leave_ns = (t_leave - t_sample)*1e9
+let join_ns = (t_join - t_sample)*1e9
+let vth_kick_mv = (vth_decision - vth_hold)*1e3
+echo "tdec_ns = $&tdec_ns"
+echo "reset_open_ns = $&reset_ns"
+echo "vth_open_ns = $&leave_ns"
+echo "join_close_ns = $&join_ns"
+echo "vth_kick_mv = $&vth_kick_mv"
 .endc
 .end

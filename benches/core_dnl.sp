@@ -48,7 +48,7 @@ XCORE VIN TOP SAMPLE BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 VREF 
 RTH1 VREFS VTH 100k
 RTH2 VTH 0 100k
 XBIAS VBP VDD 0 sar_bias
-XPRE TOP VTH OUTP OUTN VBP VDD 0 sar_preamp
+XPRE TOP VTH SAMPLE OUTP OUTN VBP VDD 0 sar_preamp
 COUTP OUTP 0 10f
 COUTN OUTN 0 10f
 

@@ -1,5 +1,4 @@
 Held-value error of the sampler and DAC
-.include $ROOT/spice/sar_afe.spice
 
 * one code-centred input per run, code set by alterparam
 .param code=4
@@ -60,14 +59,29 @@ RTRIM2 0 TRIM2 1k
 RTRIM1 0 TRIM1 1k
 RTRIM0 0 TRIM0 1k
 
-XAFE VIN VREF SAMPLE CMPCLK BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DEC VDD 0 sar_afe
+* The analog top's blocks, with the preamp's input switches held in their tracking state (INP on
+* VTH, the join open). The charge that INP brings to TOP when it joins returns by the end of every
+* search, but with the plates back at mid-code it would read as an error of the held value.
+VTRACK TRACKS 0 {vdd}
+RTRACK TRACKS TRACK 1k
+Xcore VIN TOP SAMPLE BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 VREF VDD 0 sar_core
+Xthreshold VREF VTH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sar_threshold
+Xbias VBP VDD 0 sar_bias
+Xpreamp TOP VTH TRACK OUTP OUTN VBP VDD 0 sar_preamp
+Xlatch OUTP OUTN CMPCLK TRACK DEC VDD 0 sar_latch
 CDEC DEC 0 5f
+
+* wire loads of the analog top
+CWIRE_TOP TOP 0 2f ; estimated wire load, core to preamp
+CWIRE_VTH VTH 0 5f ; estimated wire load, threshold to preamp
+CWIRE_VBP VBP 0 5f ; estimated wire load, bias to preamp tail
+CWIRE_OUTP OUTP 0 2f ; estimated wire load, preamp to latch
+CWIRE_OUTN OUTN 0 2f ; estimated wire load, preamp to latch
 
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(VINS) v(xafe.top) v(VREF)
+save v(VINS) v(top) v(VREF)
 * Each tran makes a new current plot, so the running worst cases are kept in variables.
 set worst = 0
 set worst_pedestal = 0
@@ -78,9 +92,9 @@ foreach k 4 39 74 110 145 181 216 251
   tran 5n 10.2u
 
   * pedestal before the first step, error after the return to mid-code
-  meas tran top_held find v(xafe.top) at=2.9u
-  meas tran top_first find v(xafe.top) at=3.9u
-  meas tran top_back find v(xafe.top) at=9.8u
+  meas tran top_held find v(top) at=2.9u
+  meas tran top_first find v(top) at=3.9u
+  meas tran top_back find v(top) at=9.8u
   meas tran vin_held find v(VINS) at=9.8u
   meas tran vref_held find v(VREF) at=3.9u
   let pedestal = (top_held - vin_held)*1000

@@ -10,13 +10,17 @@ VGND VSS 0 0
 * preamp inputs at VREF/2 through 10 kOhm
 RMID1 VREF VMID 1meg
 RMID2 VMID VSS 1meg
-RINP VMID INP 10k
-RINN VMID INN 10k
+RTOP VMID TOP 10k
+RVTH VMID VTH 10k
+
+* SAMPLE high, the tracking state, ramped with the supply
+VSAMPLE SAMPLES 0 DC {vdd} PWL(0 0 10u {vdd})
+RSAMPLE SAMPLES SAMPLE 1k
 
 * current probe: the bias alone from VDD
 VBIAS VDD VDDBIAS 0
 Xbias VBP VDDBIAS VSS sar_bias
-Xpre INP INN OUTP OUTN VBP VDD VSS sar_preamp
+Xpre TOP VTH SAMPLE OUTP OUTN VBP VDD VSS sar_preamp
 COUTP OUTP VSS 10f
 COUTN OUTN VSS 10f
 CWIRE_VBP VBP VSS 5f

@@ -2,20 +2,18 @@
 .subckt sar_afe VIN VREF SAMPLE CMPCLK BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DEC VDD VSS
 
-Xsampler VIN TOP SAMPLE VDD VSS sar_sampler
-
-Xdac TOP BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 VREF VSS sar_cdac
+Xcore VIN TOP SAMPLE BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 VREF VDD VSS sar_core
 
 Xthreshold VREF VTH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS sar_threshold
 
 Xbias VBP VDD VSS sar_bias
 
-Xpreamp TOP VTH OUTP OUTN VBP VDD VSS sar_preamp
+Xpreamp TOP VTH SAMPLE OUTP OUTN VBP VDD VSS sar_preamp
 
-Xlatch OUTP OUTN CMPCLK DEC VDD VSS sar_latch
+Xlatch OUTP OUTN CMPCLK SAMPLE DEC VDD VSS sar_latch
 
 * estimated wire loads
-CWIRE_TOP TOP VSS 5f ; estimated wire load, DAC to sampler and preamp
+CWIRE_TOP TOP VSS 2f ; estimated wire load, core to preamp
 CWIRE_VTH VTH VSS 5f ; estimated wire load, threshold to preamp
 CWIRE_VBP VBP VSS 5f ; estimated wire load, bias to preamp tail
 CWIRE_OUTP OUTP VSS 2f ; estimated wire load, preamp to latch
