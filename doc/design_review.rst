@@ -4,8 +4,11 @@ Design review
 The plan was reviewed before any design work, by working concrete cases through it at the
 worst corners. Each finding below was fixed in the plan or in the design, and each row names
 the test or run that shows the fix. DR1 to DR9 come from the first review of the plan, SR1 to
-SR4 from a second reading of the plan and the specification, which simulated nothing. No limit
-of the specification was eased for any of them.
+SR4 from a second reading of the plan and the specification, which simulated nothing, and AR1 to
+AR9 from the review of the comparator change (offset storage), which was made by hand
+calculation before the change was built. No limit of the specification was eased for any of
+them. Figures below come from the schematic of the comparator, bias and ladder with the drawn
+core's capacitance-only extraction, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -69,10 +72,10 @@ of the specification was eased for any of them.
      - The offset budget left out the change of the pedestal between the trim point and the
        corner (0.18 to 0.5 mV).
      - A 0.3 mV line of its own in the offset budget.
-     - The offset row at ff_hot. With 20 mismatch samples there it is still missed (0.98 LSB
-       on the worst sample), because the comparator offset itself drifts between the trim point
-       and the corner. The miss is in the pending list, and the design note "Offset after trim
-       missed at ff_hot" records the cause.
+     - The offset row at ff_hot. The first converter missed it there (0.98 LSB on the worst of
+       20 mismatch samples) because the comparator offset drifted between the trim point and the
+       corner (design note "Offset after trim missed at ff_hot"). With offset storage the row is
+       met at every corner (see AR2).
    * - DR8
      - minor
      - Budgets divided by the nominal array, while cap low gives 19% less and cap high 22% more.
@@ -117,3 +120,81 @@ of the specification was eased for any of them.
      - DONE is high whenever the converter is idle, during and after reset and after a
        test-mode hold ends.
      - ``tests/test_logic.py``: DONE after reset and after a test-mode hold.
+   * - AR1
+     - serious
+     - A larger preamp pair on TOP goes into triode while tracking a low input, so TOP sees a
+       voltage-dependent gate capacitance of hundreds of fF at the hold and tens at the end of
+       the search. At ff_hot the input at code 4 gains about 1.9 LSB.
+     - The preamp's input INP sits on VTH while the converter tracks and joins TOP only after
+       the hold, so every conversion starts and ends with the gate at VTH and its charge
+       cancels. The pair stays at 4 um2.
+     - The comparator record, charge drawn from TOP against V(TOP); the conversion rows at
+       every corner (0.56, 0.56 and 0.42 LSB); the model's agreement comes with the model.
+   * - AR2
+     - serious
+     - The drift budget of a larger pair with two gain stages came to a sigma of 0.66 to
+       0.94 mV against 0.6 mV, and 2.2 sigma is only the median of the worst of 20 samples.
+     - Output offset storage removes the preamp's own offset and drift. The offset budget is
+       worked at 3 sigma for the worst of 40 drifting samples.
+     - The offset row on 20 mismatch samples at tt, ss_cold and ff_hot: worst 0.181, 0.159 and
+       0.181 LSB after trim. The comparator record, drift of the trip point from 1.8 V, 27 C
+       to ff_hot and ss_cold on 20 samples.
+   * - AR3
+     - minor
+     - A pair eight times larger with its well on its source couples about 13 fC onto VTH when
+       its common source moves, 0.9 LSB at the decision.
+     - The pair stays small (pfet_01v8_lvt, W = 8 um, L = 0.5 um) with its well on VDD. The
+       VTH switch has a half-size dummy on the VTH side.
+     - The comparator record, VTH's disturbance at the decision instant.
+   * - AR4
+     - minor
+     - A weak-inversion beta multiplier is PTAT, so 0.8 uA at every corner cannot hold.
+     - 0.8 uA at 27 C typical and 1.3 uA at ff_hot. The start-up now turns itself off.
+     - The startup bench: 0.50 uA at tt, 0.35 uA at ss_cold, 0.74 uA at ff_hot, start-up
+       branch at most 0.004% of the reference current.
+   * - AR5
+     - minor
+     - A core-alone DNL bench that drives the bottom plates from sources hides a slip in a
+       drawn driver (a PMOS on VDD instead of VREF).
+     - The core's dnl bench drives BP_N as logic inputs through 1 kOhm with 5 ns edges and
+       VREF through 1 kOhm, so the drawn drivers switch the plates.
+     - The dnl row of signoff/sar_core.toml on the extracted core (0.118, 0.100 and 0.142 LSB).
+       A wiring slip in the layout makes LVS fail, and signoff writes no extraction for a
+       layout that does not match, so the planted layout fault
+       (``tests/faults/core_lsb_unit_plate.patch``) is caught by lvs, not by the dnl row.
+   * - AR6
+     - minor (partly wrong)
+     - The storage capacitor divides the preamp's output by C_s / (C_s + C_L), and two corners
+       drift, so a budget at 2.8 sigma is exceeded with 19% odds over 20 samples.
+     - Gain of at least 10 at the latch input at ff_hot and every crossing after the division
+       (300 fF storage capacitors against about 30 fF of latch input); budget at 3 sigma.
+     - Gain at the latch inputs 13.3 at tt, 11.4 at ss_cold and 13.7 at ff_hot (comparator
+       bench); the crossings record; the offset row.
+   * - AR7
+     - serious
+     - With the plates back at mid-code TOP sits at VIN, and a joined preamp input brings
+       C_in (VTH - VIN) / C_dac, about 1.7 mV at the ends, so held_error fails on a converter
+       whose conversions are right.
+     - The hold bench keeps the preamp's input switches in their tracking state (INP on VTH,
+       the join open), and reads pedestal and droop as a conversion sees them.
+     - held_error at every corner (0.35, 0.21 and 0.60 mV) and at the crossings.
+   * - AR8
+     - serious
+     - With a latch input reset to 0.4 V, a preamp saturated by TOP at 0.02 V couples it below
+       ground at ff_hot, the NMOS reset switch conducts, and the stored offset moves by about
+       2 LSB for every later decision.
+     - The latch inputs are reset to mid-supply (two equal diode PMOS, each in its own well)
+       through transmission gates, the latch has an NMOS lvt input pair, and the preamp's
+       output swing is limited by its cascodes and NMOS loads.
+     - The comparator record, TOP at 0 V and 1.2 V for a conversion and a 100 us test-mode
+       hold at ff_hot and ss_cold; the conversion rows with both end inputs at every corner.
+   * - AR9
+     - minor
+     - The off switch that holds INP on VTH sits between VTH and TOP through the hold. A
+       minimum NMOS leaks about 1 nA at ff_hot.
+     - The VTH switch is nfet_01v8 W = 0.42 um, L = 1 um, with a half-size dummy on the VTH
+       side. At L = 4 um its channel charge kicked VTH by about 1 mV when it opened (design note
+       "Channel charge of the VTH switch kicked VTH").
+     - The preamp input leaks at most 33 pA from TOP at ff_hot and 1.62 V, TOP at 0 V (15 pA
+       through the VTH switch), from an operating point of the preamp with the join closed;
+       held_error at ff_hot.

@@ -26,10 +26,10 @@ class TestMode(Session):
     # the hold starts at 0.5 us and the decision is latched from 1 us
     DECISION = [
         "reset",
-        "tran 20n 1.5u",
+        "tran 20n 1.1u",
         "meas tran m_supply find v(VDD) at=0.2u",
         "meas tran m_sample find v(SAMPLE) at=0.9u",
-        "meas tran m_dec find v(DEC) at=1.45u",
+        "meas tran m_dec find v(DEC) at=1.08u",
         'echo "supply = $&m_supply"',
         'echo "sample_held = $&m_sample"',
         'echo "dec = $&m_dec"',
@@ -68,7 +68,7 @@ def main(argv=sys.argv[1:]):
         centre = corner.vref / 2
         with TestMode(corner, "corner", corner.header) as tester:
             after = trip(tester, code, centre, window=6e-3) - centre
-            before = trip(tester, TRIM_MID, centre, window=40e-3, resolution=50e-6) - centre
+            before = trip(tester, TRIM_MID, centre, window=20e-3, resolution=100e-6) - centre
             decisions = tester.batches
     except (SimulationError, ValueError) as error:
         message = str(error).replace("=", " is ")

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Type out the time-step guard of a bench whose comparator decisions and logic must be right.
 
-The StrongARM latch regenerates with a time constant under 100 ps. With the long steps that
+The latch's regenerating stage has a time constant under 100 ps. With the long steps that
 ngspice takes between clock edges, the trapezoidal rule turns that growing mode into one that
 flips sign every step, and the latch then decides on numerical error instead of its input.
-A source that drives nothing but has a corner every 100 ps from 0.5 ns to 20.5 ns after each
+The input stage integrates for a few ns first, so the decision comes 5 to 6 ns after CMPCLK
+rises for a 0.1 LSB input at every corner.
+A source that drives nothing but has a corner every 100 ps from 0.5 ns to 12.5 ns after each
 rising edge of CMPCLK holds the step there to 100 ps or less.
 
 The flip-flops of the logic netlist need the same care at the rising edges of CLK. Steps of
@@ -16,7 +18,7 @@ within the same edge, so a conversion started with a decision already taken. Cor
 import argparse
 from pathlib import Path
 
-DECISION_WINDOW = (0.5, 20.5, 0.1)
+DECISION_WINDOW = (0.5, 12.5, 0.1)
 CLOCK_WINDOW = (0.6, 2.6, 0.05)
 
 

@@ -21,8 +21,8 @@ def test_convert_guard_is_monotonic_and_ends_at_the_period():
 def test_decision_windows_follow_cmpclk():
     times = gen_guard.corners(5, 8)
     assert times[0] == 5000.5
-    assert times[-1] == 12020.5
-    assert 5020.5 in times and 5020.6 not in times
+    assert times[-1] == 12012.5
+    assert 5012.5 in times and 5012.6 not in times
     assert not any(4000 < time < 5000 for time in times)
 
 

@@ -7,54 +7,67 @@ the comparator offset at 27 C. One LSB is 4.6875 mV.
 
 The input is sampled onto the top plate of a 256-unit MIM capacitor DAC through a CMOS
 transmission gate whose half-width dummies switch on the opposite phase and take back the
-channel charge. The top plate is compared with a trimmed threshold near VREF/2 by a preamplifier
-and a StrongARM latch, and the SAR logic steps the DAC bottom plates through a binary search.
+channel charge. The top plate is compared with a trimmed threshold near VREF/2 by a cascoded
+preamplifier and a double-tail latch, and the SAR logic steps the DAC bottom plates through a
+binary search. The sampler, the array and its bottom-plate drivers are one drawn cell, sar_core.
+
+The comparator stores its own offset while the converter tracks. The preamp's input sits on VTH
+and its outputs charge two storage capacitors whose latch side is held at mid-supply. When the
+input is held, the latch side is let go first, then the preamp's input leaves VTH and joins TOP,
+so every decision compares TOP with VTH around the stored state, and only the latch's small
+offset, divided by the preamp's gain of 11 to 14, is left for the trim and for drift.
 
 ```
- VIN ──10k── sar_sampler (TG + half-width dummies) ──┬── TOP ──► sar_preamp ─► sar_latch ─► DEC ──┐
-                                                     │               ▲                            │
-                sar_cdac (256 units, 9 drivers) ─────┘              VTH ◄── sar_threshold         │
-                        ▲ BP_N[8:0]                                  ▲ TRIM[5:0]                  │
-                        └───────────── SAMPLE, CMPCLK ◄── sar_logic ◄── CLK START TEST TCODE ◄────┘
- sar_bias (beta multiplier with start-up) ──► preamp tail
+ VIN ──10k──┐        sar_core (drawn)
+            └── sampler (TG + half-width dummies) ──┬── TOP ─/─► sar_preamp ─||─► sar_latch ─► DEC ──┐
+                                                    │            ▲ (offset storage)                  │
+                256-unit array, 9 drivers ──────────┘           VTH ◄── sar_threshold                │
+                        ▲ BP_N[8:0]                              ▲ TRIM[5:0]                         │
+                        └──────────── SAMPLE, CMPCLK ◄── sar_logic ◄── CLK START TEST TCODE ◄────────┘
+ sar_bias (beta multiplier, self-disabling start-up) ──► preamp tail
 ```
 
 ## Results
 
-Every figure below comes from the schematic (first-cut transistors with estimated wire loads,
-no layout yet) and from the sign-off run named in the last column. The logic is the synthesised
-sky130_fd_sc_hd netlist in convert_tt and power, and its RTL joined through ngspice d_cosim in the
-other whole-converter benches.
+Every figure below comes from the schematic of the comparator, bias, ladder and logic with the
+drawn core's capacitance-only extraction (view "sch + ext"), or from the extracted core alone
+("ext"), as the last column says. The logic is the synthesised sky130_fd_sc_hd netlist in
+convert_tt and power, and its RTL joined through ngspice d_cosim in the other whole-converter
+benches. The mismatch rows take 20 samples at each corner shown.
 
-| row of the specification | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| conversion_typical, code error after endpoint correction | 1 LSB | 0.43 | | | convert_tt |
-| conversion, after the production trim | 1 LSB | 0.43 | 0.56 | 0.56 | convert |
-| gain error before endpoint correction (goal) | | 1.62% | 0.81% | 1.62% | convert |
-| factor a = C_dac / (C_dac + C_p), smallest over the inputs | | 0.986 | 0.988 | 0.982 | hold |
-| held_error, pedestal and droop | 2 mV | 0.43 | 0.28 | 0.67 | hold |
-| offset after trim, worst of 20 mismatch samples | 0.5 LSB | 0.086 | 0.246 | 0.98, missed | trim |
-| offset before trim, 20 mismatch samples (goal) | | -3.9 to 1.7 LSB | -3.9 to 1.8 LSB | -4.4 to 2.2 LSB | trim |
-| trim_step, at -40, 27 and 125 C | 0.6 to 1.0 mV | 0.795 to 0.801 | 0.793 to 0.801 | 0.796 to 0.804 | trim_step |
-| trim_step_drift | 7% | 0.52% | 0.59% | 0.67% | trim_step |
-| dnl_carries | 0.5 LSB | 0.0011 | 0.0004 | 0.0005 | dnl |
-| dnl_carries_mismatch, worst of 20 samples | 0.5 LSB | 0.081 | 0.078 | 0.084 | dnl |
-| bias_startup | 50 us | 10.95 | 12.15 | 10.45 | startup |
-| power at 10 kS/s | 12 uW | 4.69 | | | power |
-| sndr, sndr_stretch, model_agreement | 45 dB, 47 dB, 1 LSB | not built | | | model |
-| logic_bench, logic_reset, flow and slack rows | | not built | | | logic, reset, flow |
+| figure | limit | tt | ss_cold | ff_hot | bench | view |
+|---|---|---|---|---|---|---|
+| conversion_typical, code error after endpoint correction | 1 LSB | CONVTT | | | convert_tt | sch + ext |
+| conversion, after the production trim | 1 LSB | 0.56 | 0.56 | 0.42 | convert | sch + ext |
+| gain error before endpoint correction (reported) | | 1.62% | 1.62% | 2.43% | convert | sch + ext |
+| end codes for inputs centred on codes 4 and 251 | | 2, 253 | 2, 253 | 1, 254 | convert | sch + ext |
+| factor a = C_dac / (C_dac + C_p), with the preamp joined | | 0.978 | 0.980 | 0.972 | convert | sch + ext |
+| held_error, pedestal and droop | 2 mV | 0.35 | 0.21 | 0.60 | hold | sch + ext |
+| offset after trim, worst of 20 mismatch samples | 0.5 LSB | 0.181 | 0.159 | 0.181 | trim | sch + ext |
+| offset before trim, 20 mismatch samples (reported) | | -0.13 to 0.17 LSB | -0.19 to 0.23 LSB | -0.23 to 0.15 LSB | trim | sch + ext |
+| trim_step, at -40, 27 and 125 C | 0.6 to 1.0 mV | 0.797 to 0.808 | 0.795 to 0.803 | 0.797 to 0.808 | trim_step | sch + ext |
+| trim_step_drift | 7% | 0.67% | 0.58% | 0.89% | trim_step | sch + ext |
+| dnl_carries | 0.5 LSB | 0.118 | 0.100 | 0.142 | dnl | sch + ext |
+| dnl_carries_mismatch, worst of 20 samples | 0.5 LSB | 0.158 | | | dnl | sch + ext |
+| dnl_carries of the core alone | 0.5 LSB | 0.118 | 0.100 | 0.142 | core dnl | ext |
+| bias_startup | 50 us | 11.45 | 12.79 | 10.25 | startup | sch |
+| bias current, all of sar_bias | 0.8 uA at tt, 1.3 uA at ff_hot | 0.50 | 0.35 | 0.74 | startup | sch |
+| power at 10 kS/s | 12 uW | POWER | | | power | sch + ext |
+| sndr, sndr_stretch, model_agreement | 45 dB, 47 dB, 1 LSB | not built | | | model | |
+| logic_bench, logic_reset, flow and slack rows | | not built | | | logic, reset, flow | |
 
-The figures come from `signoff sim signoff/sar_adc.toml BENCH --corner CORNER` runs of the
-current design (with `--samples 20` for the mismatch rows), made on 2026-12-25. The conversion
-codes at tt are 2, 38, 73, 110, 145, 182, 217 and 253 for the inputs centred on codes 4, 39,
-74, 110, 145, 181, 216 and 251, with the logic as transistors in convert_tt and as RTL in
-convert. Power is 3.98 uW from VDD and 0.71 uW from VREF.
+The figures come from `signoff sim signoff/sar_adc.toml BENCH --corner tt,ss_cold,ff_hot` runs of
+the current design (`--samples 20`, the rows' own count, for the mismatch rows), and the core's
+from `signoff run signoff/sar_core.toml`, made on 2026-12-25. The conversion codes at tt are 2,
+37, 73, 110, 145, 182, 218 and 253 for the inputs centred on codes 4, 39, 74, 110, 145, 181, 216
+and 251, with the logic as RTL. The offset before trim is printed by the trim bench for every
+sample, with TRIM = 32 and the preamp's offset already stored.
 
-The sign-off run draws the offset row's 20 mismatch samples at tt only, where the row is met.
-Run with 20 samples at ff_hot, the offset after trim misses the limit, because the comparator
-offset drifts by up to 4.6 mV between the trim at 1.8 V and 27 C and that corner. This miss is
-a row of the pending list, and the cause and the attempts so far are in the design note
-"Offset after trim missed at ff_hot".
+The factor a is below the 0.98 that SAR ADC architecture, Sampling and conversion, asks for at
+cap low: the drawn core puts about 59 fF on TOP besides the array (the top-plate spines and feed
+tree, doc/layout.md), and the joined preamp input about 10 fF more. The end inputs still read 1
+and 254 at ff_hot, one code from the clipping that fails a conversion run. This budget miss is a
+row of the pending list.
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed
 with their reasons in `signoff/pending`, which CI prints.
@@ -75,14 +88,22 @@ pytest tests and the whole sign-off, and prints the pending list):
 .ci/run
 ```
 
-Its test command is `make ci`. The build needs ngspice, Icarus Verilog, Yosys and the sky130A PDK
-under `$PDK_ROOT`, and Python packages from `requirements.txt`, which the Makefile installs into
-`build/venv`.
+Its test command is `make ci`. The build needs ngspice, Icarus Verilog, Yosys, Magic, Netgen,
+KLayout and the sky130A PDK under `$PDK_ROOT`, and Python packages from `requirements.txt`, which
+the Makefile installs into `build/venv`. `make core` draws the core into
+`build/core/sar_core.gds` with the Magic script `layout/sar_core.tcl`.
 
-The sign-off is made by `signoff`, a tool this project needs and does not contain. It runs the
-benches of `signoff/sar_adc.toml` at every corner and holds each figure to the specification's
-limits. Only `SIGNOFF PASS`, its last line, is signed off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`.
+The sign-off is made by `signoff`, a tool this project needs and does not contain. It signs two
+configurations: `signoff/sar_core.toml`, the drawn core (DRC, LVS, extraction and the DAC's DNL on
+the extracted core alone), and `signoff/sar_adc.toml`, the whole converter at every corner with
+the core's extraction in place of the sampler and DAC schematics. Each holds its figures to the
+specification's limits. Only `SIGNOFF PASS`, its last line, is signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`.
+
+Block characterisation outside CI is in `benches/characterisation.toml` (records in
+doc/comparator.md and doc/sampler-sweep.md), and `make crossings` runs each block's shortest
+bench at the crossings of process, supply, temperature and passives (record in
+doc/crossings.md).
 
 ## Ports
 
@@ -143,7 +164,8 @@ in transient, so the benches take one decision a step. The procedure is `sarbenc
 
 | path | contents |
 |---|---|
-| spice/ | one subcircuit per block, sar_afe (analog top) and sar_adc (product top) |
+| spice/ | one subcircuit per block, sar_core (the drawn core's schematic), sar_afe (analog top) and sar_adc (product top) |
+| layout/ | Magic script that draws sar_core from the PDK's device generators |
 | rtl/ | SAR logic in SystemVerilog |
 | logic/ | Yosys synthesis to sky130_fd_sc_hd and the SPICE netlist writer |
 | scripts/ | generators of the DAC netlist, the threshold ladder and the bench time-step guards |
