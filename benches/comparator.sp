@@ -1,4 +1,5 @@
 comparator with offset storage, from TOP to DEC, with its bias and threshold
+.include $ROOT/build/benches/guard_decision.spice
 
 .param vtop=0.6 edge=0.3n
 
@@ -19,23 +20,34 @@ VTOP TOPS 0 {vtop}
 RTOP TOPS TOP 10k
 XCTOP TOP 0 sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
-* SAMPLE falls at 0.2 us and CMPCLK rises at 0.7 us, both behind the 2 kOhm of a dfrtp_1.
-* VSAMPLE2 pulls SAMPLE low for the small-signal runs.
-VSAMPLE SAMPLES SAMPLE2 pwl(0 {vdd} 0.2u {vdd} {0.2u + edge} 0)
-VSAMPLE2 SAMPLE2 0 0
+* SAMPLE and CMPCLK as the logic drives them, behind the 2 kOhm of a dfrtp_1, with the timing of
+* a conversion: the hold at 0.5 us, the first decision at 1 us, where the step guard sits.
+* VHOLD pulls SAMPLE low for the small-signal run.
+VSAMPLE SAMPLES SAMPLEL pwl(0 {vdd} 0.5u {vdd} {0.5u + edge} 0)
+VHOLD SAMPLEL 0 0
 RSAMPLE SAMPLES SAMPLE 2k
-VCMPCLK CMPCLKS 0 pwl(0 0 0.7u 0 {0.7u + edge} {vdd})
+VCMPCLK CMPCLKS 0 pwl(0 0 1u 0 {1u + edge} {vdd})
 RCMPCLK CMPCLKS CMPCLK 2k
 
 Xthreshold VREF VTH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sar_threshold
 Xbias VBP VDD 0 sar_bias
 Xpreamp TOP VTH SAMPLE OUTP OUTN VBP VDD 0 sar_preamp
 Xlatch OUTP OUTN CMPCLK SAMPLE DEC VDD 0 sar_latch
-CWIRE_TOP TOP 0 5f ; estimated wire load
-CWIRE_VTH VTH 0 5f ; estimated wire load
-CWIRE_OUTP OUTP 0 2f ; estimated wire load
-CWIRE_OUTN OUTN 0 2f ; estimated wire load
+CWIRE_TOP TOP 0 2f ; estimated wire load, core to preamp
+CWIRE_VTH VTH 0 5f ; estimated wire load, threshold to preamp
+CWIRE_VBP VBP 0 5f ; estimated wire load, bias to preamp tail
+CWIRE_OUTP OUTP 0 2f ; estimated wire load, preamp to latch
+CWIRE_OUTN OUTN 0 2f ; estimated wire load, preamp to latch
 CDEC DEC 0 15f
+
+* bias in its live state, and every decision from DEC = 0
+.nodeset v(VBP)={vdd-1} v(xbias.vbn)=0.5 v(xbias.started)={vdd}
+.nodeset v(xlatch.hold)=0 v(xlatch.holdb)={vdd}
+.ic v(xlatch.hold)=0 v(xlatch.holdb)={vdd}
+
+* The default reltol lets the long steps of the hold sequence move the stored offset by
+* 0.3 mV at the input. With 1e-4 the trip point matches a run at 50 ps steps throughout.
+.option reltol=1e-4
 
 .control
 set num_threads=1
@@ -43,87 +55,118 @@ option sparse
 
 * bias point while tracking
 op
-let tail_ua = -@m.xpreamp.xtail1.msky130_fd_pr__pfet_01v8[id]*5e6
+let tail_ua = @m.xpreamp.xtail1.msky130_fd_pr__pfet_01v8[id]*5e6
+if tail_ua < 0.2
+  echo "comparator: no tail current at the operating point, the bias is off"
+  quit 1
+end
 let headroom_v = v(VDD) - v(xpreamp.tail)
 let pair_vsd = v(xpreamp.tail) - v(xpreamp.casp)
 let cascode_vsd = v(xpreamp.casp) - v(xpreamp.dp)
 let output_cm_v = v(xpreamp.cm)
 let reset_level_v = v(xpreamp.mid)
-set vfull = "$&v(VDD)"
-let half = v(VDD)/2
-set vhalf = "$&half"
-let vth0 = v(VTH)
-set vth0 = "$&vth0"
 echo "tail_ua = $&tail_ua"
 echo "headroom_v = $&headroom_v"
 echo "pair_vsd = $&pair_vsd"
 echo "cascode_vsd = $&cascode_vsd"
 echo "output_cm_v = $&output_cm_v"
 echo "reset_level_v = $&reset_level_v"
+set vfull = "$&v(VDD)"
+let half = v(VDD)/2
+set vhalf = "$&half"
+let vth_op = v(VTH)
+set vth0 = "$&vth_op"
 
-* gain at the latch inputs with INP on TOP
-alter VSAMPLE2 dc = -$vfull
+* gain from TOP to the latch inputs, join closed, reset open
+* The ratio to v(TOP) leaves out the pole of the 10 kOhm source on the array. The gain is
+* taken at its peak, since the floating latch inputs, whose only DC path is the leakage of
+* the reset switches, make a high-pass at the low end.
+alter VHOLD dc = -$vfull
 alter VTOP dc = $vth0
 alter VTOP ac = 1
-op
-ac dec 20 10k 100meg
-let g = mag(v(OUTP) - v(OUTN))
-meas ac gain_latch find g at=10k
-let g3 = gain_latch/sqrt(2)
-meas ac f3db when g=g3 fall=1
-let f3db_mhz = f3db/1e6
-echo "gain_latch = $&gain_latch"
-echo "bandwidth_mhz = $&f3db_mhz"
-alter VSAMPLE2 dc = 0
+ac dec 20 1k 1g
+let gain_curve = mag((v(OUTP) - v(OUTN))/(v(TOP) - v(VTH)))
+let gain = vecmax(gain_curve)
+let corner_level = gain/sqrt(2)
+let f3db = -1
+meas ac f3db when gain_curve=corner_level fall=1
+if f3db < 0
+  echo "comparator: the gain does not fall by 3 dB below 1 GHz"
+  quit 1
+end
+let bandwidth_mhz = f3db/1e6
+echo "gain = $&gain"
+echo "bandwidth_mhz = $&bandwidth_mhz"
+alter VHOLD dc = 0
 alter VTOP ac = 0
 
-* trip point, bisection on single decisions from a fresh hold each time
-* The 50 ps step limit keeps the latch from resolving on integration error.
-set low = -0.03
-set high = 0.03
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+* trip point, by bisection on single decisions, each from a fresh hold
+* Each decision must be resolved by the end of the guarded window, because one still
+* balanced there would be finished on long steps and decided by integration error.
+save v(DEC) v(xlatch.seta) v(xlatch.setb)
+set low = -0.02
+set high = 0.02
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   let mid = ($low + $high)/2
   let vin = $vth0 + mid
   set mid = "$&mid"
   alter VTOP dc = $&vin
-  tran 20p 0.8u 0 50p
-  meas tran dec_end find v(DEC) at=0.79u
-  if dec_end > $vhalf
+  tran 10n 1.021u
+  let last = length(time) - 1
+  let apart = abs(v(xlatch.seta)[last] - v(xlatch.setb)[last])
+  if apart < $vhalf
+    echo "comparator: decision $k at $mid V unresolved 20 ns after CMPCLK"
+    quit 1
+  end
+  if v(DEC)[last] > $vhalf
     set high = $mid
   else
     set low = $mid
   end
+  destroy all
+end
+if $low = -0.02
+  echo "comparator: the trip point is below the search range"
+  quit 1
+end
+if $high = 0.02
+  echo "comparator: the trip point is above the search range"
+  quit 1
 end
 let trip = ($low + $high)/2
 let offset_mv = trip*1e3
 echo "offset_mv = $&offset_mv"
-
-* one decision 0.1 LSB above the trip, with the phase sequence and VTH at the decision
 let vin = $vth0 + trip + 0.47m
-alter VTOP dc = $&vin
-tran 20p 0.8u 0 50p
-meas tran dec_end find v(DEC) at=0.79u
-if dec_end < $vhalf
+set vin = "$&vin"
+
+* one decision 0.1 LSB above the trip, with the phase sequence and VTH
+save v(DEC) v(CMPCLK) v(SAMPLE) v(VTH) v(xpreamp.rst_on) v(xpreamp.s2) v(xpreamp.join_on)
+alter VTOP dc = $vin
+tran 10n 1.021u
+let last = length(time) - 1
+if v(DEC)[last] < $vhalf
   echo "comparator: the +0.1 LSB decision came out 0"
   quit 1
 end
-meas tran t_clock when v(CMPCLK)=$vhalf rise=1
-meas tran t_dec when v(DEC)=$vhalf rise=1
 meas tran t_sample when v(SAMPLE)=$vhalf fall=1
 meas tran t_reset when v(xpreamp.rst_on)=$vhalf fall=1
-meas tran t_leave when v(xpreamp.s1)=$vhalf fall=1
+meas tran t_leave when v(xpreamp.s2)=$vhalf fall=1
 meas tran t_join when v(xpreamp.join_on)=$vhalf rise=1
-meas tran vth_hold find v(VTH) at=0.19u
-meas tran vth_decision find v(VTH) at=0.7u
+meas tran t_clock when v(CMPCLK)=$vhalf rise=1
+meas tran t_dec when v(DEC)=$vhalf rise=1
+meas tran vth_track find v(VTH) at=0.49u
+meas tran vth_clock find v(VTH) when v(CMPCLK)=$vhalf rise=1
 let tdec_ns = (t_dec - t_clock)*1e9
-let reset_ns = (t_reset - t_sample)*1e9
-let leave_ns = (t_leave - t_sample)*1e9
-let join_ns = (t_join - t_sample)*1e9
-let vth_kick_mv = (vth_decision - vth_hold)*1e3
+let reset_open_ns = (t_reset - t_sample)*1e9
+let vth_open_ns = (t_leave - t_sample)*1e9
+let join_close_ns = (t_join - t_sample)*1e9
+let break_ns = join_close_ns - vth_open_ns
+let vth_kick_uv = abs(vth_clock - vth_track)*1e6
 echo "tdec_ns = $&tdec_ns"
-echo "reset_open_ns = $&reset_ns"
-echo "vth_open_ns = $&leave_ns"
-echo "join_close_ns = $&join_ns"
-echo "vth_kick_mv = $&vth_kick_mv"
+echo "reset_open_ns = $&reset_open_ns"
+echo "vth_open_ns = $&vth_open_ns"
+echo "join_close_ns = $&join_close_ns"
+echo "break_ns = $&break_ns"
+echo "vth_kick_uv = $&vth_kick_uv"
 .endc
 .end

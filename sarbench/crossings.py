@@ -34,11 +34,17 @@ BLOCKS = (
         "max_error_mv": (None, 2.0),
         "max_pedestal_mv": (None, 0.5),
     }),
-    ("preamp and latch", "comparator", {
-        "gain": (10, None),
+    ("comparator", "comparator", {
+        "tail_ua": (None, None),
         "headroom_v": (0.2, None),
-        "tdec_pos_ns": (None, 250),
-        "tdec_neg_ns": (None, 250),
+        "pair_vsd": (None, None),
+        "cascode_vsd": (None, None),
+        "gain": (10, None),
+        "bandwidth_mhz": (None, None),
+        "offset_mv": (None, None),
+        "tdec_ns": (None, 250),
+        "break_ns": (0, None),
+        "vth_kick_uv": (None, 470),
     }),
 )
 

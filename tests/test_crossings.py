@@ -1,6 +1,11 @@
+import re
+import tomllib
+
 import pytest
 
-from sarbench.crossings import cell, crossings, read_run, table
+from sarbench.crossings import BLOCKS as CROSSING_BLOCKS
+from sarbench.crossings import CONFIG, cell, crossings, read_run, table
+from sarbench.spice import ROOT
 
 BLOCKS = (("ladder", "threshold", {"step_mv": (0.6, 1.0), "ladder_ua": (None, 0.6)}),)
 
@@ -61,3 +66,33 @@ def test_crossings_config():
         "ss_cold_passives_low",
         "ff_hot_passives_high",
     ]
+
+
+@pytest.mark.parametrize("block, bench, figures", CROSSING_BLOCKS, ids=[row[1] for row in CROSSING_BLOCKS])
+def test_figures_printed_by_bench(block, bench, figures):
+    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+    printed = set(re.findall(r'^\s*echo "(\w+) = ', deck, re.MULTILINE))
+    assert set(figures) <= printed, set(figures) - printed
+
+
+def test_comparator_budgets(tmp_path):
+    comparator = [row for row in CROSSING_BLOCKS if row[1] == "comparator"]
+    write_run(tmp_path / "comparator" / "fs_hot", "gain = 9.8\nheadroom_v = 0.35\ntdec_ns = 260\n")
+    write_run(tmp_path / "comparator" / "sf_cold", "gain = 10.6\nheadroom_v = 0.19\ntdec_ns = 5.7\n")
+
+    lines, _ = table(tmp_path, ["fs_hot", "sf_cold"], comparator)
+
+    assert "| comparator | comparator.gain | at least 10 | 9.8 (miss) | 10.6 |" in lines
+    assert "| comparator | comparator.headroom_v | at least 0.2 | 0.35 | 0.19 (miss) |" in lines
+    assert "| comparator | comparator.tdec_ns | at most 250 | 260 (miss) | 5.7 |" in lines
+
+
+def test_core_extracted_as_in_the_converter():
+    with open(CONFIG, "rb") as file:
+        config = tomllib.load(file)
+    with open(ROOT / "signoff" / "sar_adc.toml", "rb") as file:
+        converter = tomllib.load(file)
+    core = [entry for entry in config["cell"] if entry["name"] == "sar_core"]
+    assert core == [entry for entry in converter["cell"] if entry["name"] == "sar_core"]
+    assert core[0]["parasitics"] == "c"
+    assert "sar_core" in config["library"]["cells"]
