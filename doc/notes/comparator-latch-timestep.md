@@ -16,3 +16,19 @@ While the step was still too long we blamed the +10 mV trip point on the NOR set
 
 ## How it was shown
 All figures are from the schematic, with `signoff sim build/dev/comparator/x.toml BENCH --corner CORNER` on scratch copies of the comparator bench under build/dev/comparator/ (wave.sp for the waveforms, tmax.sp for the step sweep, hyst.sp with nor/ for the NOR comparison), which are not kept.
+
+## Later: the step guard and reltol
+
+The comparator bench now leaves the step to ngspice everywhere except in the 20 ns after each
+rising CMPCLK edge, where the guard of scripts/gen_guard.py holds it to 100 ps. At the default
+reltol of 1e-3 that gave a trip point of +0.288 mV at tt, against -0.034 mV with `tran 10n
+1.021u 0 50p` throughout. The decision runs on the same short steps in both, so the difference
+comes from the long steps between SAMPLE falling and CMPCLK rising, while the latch inputs float
+on the storage capacitors. 0.3 mV at the input is about 4 mV there, after a gain of 12.7. With
+`.option reltol=1e-4` and the guard the trip point is -0.034 mV again and the decision time
+4.40 ns against 4.38 ns, in 48 s instead of 11.5 minutes. Any bench that stores the offset and
+takes long steps needs the tighter reltol.
+
+These figures are from the schematic, by `signoff sim benches/characterisation.toml comparator
+--corner tt` and by the same deck with the reltol line removed or with `0 50p` added to its
+transients, run through a scratch configuration under build/dev/ that is not kept.
