@@ -26,9 +26,13 @@ reltol of 1e-3 that gave a trip point of +0.288 mV at tt, against -0.034 mV with
 comes from the long steps between SAMPLE falling and CMPCLK rising, while the latch inputs float
 on the storage capacitors. 0.3 mV at the input is about 4 mV there, after a gain of 12.7. With
 `.option reltol=1e-4` and the guard the trip point is -0.034 mV again and the decision time
-4.40 ns against 4.38 ns, in 48 s instead of 11.5 minutes. Any bench that stores the offset and
-takes long steps needs the tighter reltol.
+4.40 ns against 4.38 ns, in 48 s instead of 11.5 minutes. At the crossings ss_cold and
+ff_hot_passives_high the bench and the same deck at 50 ps throughout, both with the tighter
+reltol, gave the same trip points (+0.015 and -0.073 mV), decision times within 0.2% and VTH
+shifts within 2 uV. Any bench that stores the offset and takes long steps needs the tighter
+reltol.
 
 These figures are from the schematic, by `signoff sim benches/characterisation.toml comparator
---corner tt` and by the same deck with the reltol line removed or with `0 50p` added to its
-transients, run through a scratch configuration under build/dev/ that is not kept.
+--corner tt`, by `make crossings` (see "Block benches at the crossings") and by the same deck with
+the reltol line removed or with `0 50p` added to its transients, run through scratch
+configurations under build/dev/ that are not kept.
