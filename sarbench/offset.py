@@ -6,12 +6,13 @@ Transistor noise is absent from ngspice transients, so every step takes one deci
 """
 
 import argparse
+import re
 import sys
 
 from sarbench.adc import deck_at
 from sarbench.measure import LSB
 from sarbench.spice import Corner, Session, SimulationError
-from sarbench.trim import TRIM_MID, search, trim_input, trip_point
+from sarbench.trim import TRIM_BITS, TRIM_CODES, TRIM_MID, search, trim_input, trip_point
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
@@ -23,9 +24,9 @@ NOMINAL_STEP = 0.8e-3
 class TestMode(Session):
     """DEC at TCODE = 128 for a held input and a trim code, in one ngspice session."""
 
-    # the hold starts at 0.5 us and the decision is latched from 1 us
+    # The hold starts at 0.5 us and the decision is latched from 1 us. The sources are changed
+    # with alter, which needs no reset, so the circuit is expanded once for the whole session.
     DECISION = [
-        "reset",
         "tran 20n 1.1u",
         "meas tran m_supply find v(VDD) at=0.2u",
         "meas tran m_sample find v(SAMPLE) at=0.9u",
@@ -36,10 +37,17 @@ class TestMode(Session):
     ]
 
     def __init__(self, corner, name, header):
+        match = re.search(r"(?m)^\.param\s+vdd\s*=\s*(\S+)\s*$", header)
+        if not match:
+            raise SimulationError("the header sets no supply")
+        self.vdd = float(match.group(1))
         super().__init__(corner.folder / "runs", name, deck_at("decision.sp", header, corner.netlist))
 
     def decide(self, vin, trim):
-        commands = [f"alterparam vin_dc = {vin:.9g}", f"alterparam trim = {trim:d}"] + self.DECISION
+        if not 0 <= trim < TRIM_CODES:
+            raise ValueError(f"trim code {trim} is outside 0 to {TRIM_CODES - 1}")
+        bits = [f"alter vtr{bit} dc = {self.vdd * ((trim >> bit) & 1):g}" for bit in range(TRIM_BITS)]
+        commands = [f"alter vvin dc = {vin:.9g}"] + bits + self.DECISION
         figures = self.run(commands, ["supply", "sample_held", "dec"])
         if figures["sample_held"] > figures["supply"] / 2:
             raise SimulationError("test mode did not hold the input")
