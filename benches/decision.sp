@@ -51,6 +51,7 @@ XAFE VIN VREF SAMPLE CMPCLK BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N
 * DEC drives a flip-flop and the pin
 CDEC DEC 0 15f
 
+.option reltol=1e-4
 .control
 set num_threads=1
 .endc

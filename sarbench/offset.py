@@ -27,10 +27,10 @@ class TestMode(Session):
     # The hold starts at 0.5 us and the decision is latched from 1 us. The sources are changed
     # with alter, which needs no reset, so the circuit is expanded once for the whole session.
     DECISION = [
-        "tran 20n 1.1u",
+        "tran 20n 1.04u",
         "meas tran m_supply find v(VDD) at=0.2u",
         "meas tran m_sample find v(SAMPLE) at=0.9u",
-        "meas tran m_dec find v(DEC) at=1.08u",
+        "meas tran m_dec find v(DEC) at=1.035u",
         'echo "supply = $&m_supply"',
         'echo "sample_held = $&m_sample"',
         'echo "dec = $&m_dec"',
@@ -75,8 +75,8 @@ def main(argv=sys.argv[1:]):
         code = production_trim(corner, args.decisions)
         centre = corner.vref / 2
         with TestMode(corner, "corner", corner.header) as tester:
-            after = trip(tester, code, centre, window=6e-3) - centre
-            before = trip(tester, TRIM_MID, centre, window=20e-3, resolution=100e-6) - centre
+            after = trip(tester, code, centre, window=4e-3) - centre
+            before = trip(tester, TRIM_MID, centre, window=10e-3, resolution=100e-6) - centre
             decisions = tester.batches
     except (SimulationError, ValueError) as error:
         message = str(error).replace("=", " is ")
