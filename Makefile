@@ -31,7 +31,8 @@ build/logic/sar_logic_cosim.vvp: benches/sar_logic_cosim.sv rtl/sar_logic.sv
 	iverilog -g2012 -o $@ benches/sar_logic_cosim.sv rtl/sar_logic.sv
 
 # Time-step guards of the benches whose decisions and logic must be right
-GUARDS := build/benches/guard_convert.spice build/benches/guard_decision.spice build/benches/guard_power.spice
+GUARDS := build/benches/guard_convert.spice build/benches/guard_decision.spice build/benches/guard_power.spice \
+	build/benches/guard_comparator.spice
 guard: $(GUARDS)
 
 build/benches/guard_convert.spice: scripts/gen_guard.py
@@ -42,6 +43,10 @@ build/benches/guard_decision.spice: scripts/gen_guard.py
 
 build/benches/guard_power.spice: scripts/gen_guard.py
 	$(PYTHON_BASE) scripts/gen_guard.py --period 100 --first 5 --count 8 --clock-first 0.5 --clock-count 16 $@
+
+# Comparator block benches: CMPCLK rises at every whole microsecond, with 50 ps steps after it
+build/benches/guard_comparator.spice: scripts/gen_guard.py
+	$(PYTHON_BASE) scripts/gen_guard.py --period 1 --first 0 --count 1 --decision-spacing 0.05 $@
 
 # The DAC netlist is committed; this checks that it is what its generator types out.
 cdac: build/cdac/sar_cdac.spice
