@@ -1,0 +1,142 @@
+# Comparator with output offset storage
+
+The comparator decides whether TOP, the top plate of the capacitor DAC, is above or below VTH, the threshold from the trim ladder. It is two blocks: sar_preamp, a cascoded preamplifier that stores its own offset while the converter tracks, and sar_latch, a double-tail latch with a set-reset latch behind it. DEC is 1 when TOP is above VTH.
+
+## How it works
+
+The preamp is a pfet_01v8_lvt pair (W = 8 um, L = 0.5 um) with its well on VDD, fed by a tail of five copies of the bias unit device (1.25 uA at tt). Cascodes of the same size sit on the pair's drains, and each side is loaded by an NMOS whose gate and a res_high_po string of 1.7 MOhm meet at the output common mode `cm`. The NMOS loads set the common mode, while the strings set the differential gain. Since the strings are the bias resistor's own kind, gm R follows a resistor ratio at every corner.
+
+Each preamp output (`dp`, `dn`) drives a latch input (OUTP, OUTN) through a 300 fF MIM storage capacitor. While SAMPLE is high, the preamp's input INP sits on VTH through a long NMOS switch (XSV, L = 1 um), so both pair gates see VTH and the preamp's outputs carry only its own offset. The latch side of each storage capacitor is held at `mid`, a level near VDD/2 made by two diode-connected PMOS. The capacitors therefore charge to the preamp's output offset, and OUTP - OUTN is zero at the end of tracking.
+
+When SAMPLE falls, the preamp's own chain of three delay cells makes S1, S2 and S3 from it, a few ns apart, and these do the following in order:
+
+1. The latch's input pair is biased at once from SAMPLE (EN inside sar_latch), so that its channel charge is already in place when its inputs start to float.
+2. With S1 the reset switches open (rst_on falls), and OUTP and OUTN float on the storage capacitors.
+3. With S2 the switch XSV opens and INP leaves VTH. Its dummy on the VTH side takes back its channel charge.
+4. With S3 the transmission gate between TOP and INP closes (join_on rises), and the pair sees TOP - VTH.
+
+From then on OUTP - OUTN is the gain times (V(TOP) - V(VTH)), with the preamp's offset removed. What remains is the latch's offset divided by that gain, the mismatch of the charge that the reset switches inject, and the pedestal, which the trim takes out at 27 C. When SAMPLE rises the same edges undo this in the reverse order: the join opens, INP returns to VTH, and the reset closes. The break before make between steps 3 and 4 matters most, because an overlap would tie TOP to VTH through both switches and spoil the sample.
+
+The latch decides while CMPCLK is high. Its first stage is an nfet_01v8_lvt pair (W = 5 um, L = 1 um) whose drains DN and DP are precharged to VDD while CMPCLK is low. When CMPCLK rises the precharge lets go, the drains discharge at rates set by OUTP and OUTN, and a cross-coupled second stage (SETA, SETB, with its own tail on CMPCLK) regenerates. Two isolation inverters copy SETA and SETB into a NAND set-reset latch, which holds DEC while CMPCLK is low.
+
+Because the latch inputs float on AC coupling, their common mode is free of the preamp's. A large trial saturates the preamp, and each latch input then moves by the coupled share of the preamp's whole output swing. With the reset level near mid-supply, both inputs keep room above and below, so the reset switches stay off and the stored offset survives a conversion or a long test-mode hold.
+
+| net | block | what it is |
+|---|---|---|
+| INP | sar_preamp | gate of the pair's TOP side, on VTH while tracking and on TOP while converting |
+| S0 to S3 | sar_preamp | SAMPLE buffered, then delayed by one, two and three delay cells |
+| rst_on, rst_onb | sar_preamp | reset switch gates, closed while S1 and S3 are both high |
+| join_on, join_onb | sar_preamp | TOP-to-INP gate, closed while S1 and S3 are both low |
+| dp, dn, cm | sar_preamp | preamp outputs and their common mode |
+| mid | sar_preamp | reset level of the latch inputs |
+| OUTP, OUTN | sar_afe | latch inputs, the floating sides of the storage capacitors |
+| EN | sar_latch | input pair bias, high while SAMPLE is low |
+| DN, DP, SETA, SETB | sar_latch | first-stage drains and regeneration nodes |
+
+## Runs
+
+The benches below are plain ngspice decks in benches/, listed in benches/characterisation.toml, a configuration for `signoff sim` that judges no row. The drift is the command bench `sarbench/drift.py`. Each bench was run once on this design, and the tables give what those runs printed. The preamp, latch, bias and threshold ladder are always their schematics. Where the bench holds the whole analog top (sar_afe), the sampler and DAC come from the drawn core's capacitance extraction. Every new deck with a decision in it takes 50 ps steps from CMPCLK rise to 20 ns after it, from build/benches/guard_comparator.spice (`make guard`).
+
+The corners are the specification's: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, res and cap high) and ff_hot (ff, 1.98 V, 125 C, res and cap low). "ff_hot at 1.62 V" is ff at 125 C and 1.62 V, run as `--corner ff_hot --at vdd=1.62`.
+
+### Phase sequence
+
+`benches/comparator_phases.sp` holds sar_afe with the DAC at code 128 and VIN at 0, 0.6 and 1.2 V through 10 kOhm. SAMPLE falls at 1.5 us, CMPCLK takes one decision at 2 us, and SAMPLE rises at 2.5 us. SAMPLE and CMPCLK come from sources behind 2 kOhm, as from the logic's flip-flops. Times run from SAMPLE crossing VDD/2 at the preamp pin.
+
+A switch gate counts as off once it is within 10% of VDD of its off rail, and as starting to conduct once it has left its off rail by 10% of VDD. Each switch on TOP, VTH or `mid` has its channel between 0 and 1.2 V, so at either level it is at least 0.2 V of gate drive short of conduction. Both levels are conservative. INP has left VTH when S2 (the gate of XSV) is below 0.1 VDD, and has joined TOP when join_on is above 0.1 VDD or join_onb below 0.9 VDD, whichever comes first. The reset is open when rst_on is below 0.1 VDD and rst_onb above 0.9 VDD. When SAMPLE rises, the join is open once both of its gates are within 10% of their off rails, and INP is back on VTH once S2 is above 0.1 VDD.
+
+| time after the SAMPLE edge (ns), VIN = 0.6 V | tt | ss_cold | ff_hot | ff_hot at 1.62 V |
+|---|---|---|---|---|
+| SAMPLE falls: reset open | 5.49 | 10.62 | 3.80 | 5.71 |
+| S2 starts to fall (0.9 VDD) | 9.03 | 18.78 | 5.82 | 9.63 |
+| INP has left VTH | 10.52 | 20.94 | 7.21 | 11.22 |
+| INP joins TOP | 13.96 | 29.25 | 9.36 | 15.15 |
+| break before make | 3.44 | 8.32 | 2.15 | 3.93 |
+| SAMPLE rises: join open | 2.45 | 3.81 | 2.11 | 2.82 |
+| INP back on VTH | 3.99 | 5.78 | 3.33 | 4.10 |
+| break before make | 1.55 | 1.97 | 1.22 | 1.28 |
+| reset starts to close | 6.00 | 8.53 | 5.12 | 6.39 |
+| smallest break before make over the three inputs, falling | 3.44 | 7.85 | 2.15 | 3.40 |
+| smallest break before make over the three inputs, rising | 1.45 | 1.97 | 1.12 | 1.28 |
+
+The order holds at every corner with the conservative levels: the reset is open before S2 starts to fall, INP has left VTH before it joins TOP, and on the way back the join is open before INP returns to VTH and the reset closes last. The smallest gap is 1.12 ns, on the rising edge at ff_hot, where one delay cell is about 2 ns and the 10% levels take about half of it. Mismatch of the delay cells was not run.
+
+Commands: `signoff sim benches/characterisation.toml comparator_phases --corner tt`, `... --corner ss_cold,ff_hot -j 1` and `... --corner ff_hot --at vdd=1.62`, each with its own `--out`. View: schematic for preamp, latch, bias and threshold, the drawn core's extraction for sampler and DAC.
+
+### VTH at the decision
+
+The same runs read V(VTH) 50 ns before SAMPLE falls and at the instant CMPCLK crosses VDD/2 for the first decision, with the real threshold ladder (TRIM = 32) and the whole analog top. The budget of the threshold block is 0.1 LSB (0.47 mV).
+
+| V(VTH) at the decision minus before the hold (mV) | tt | ss_cold | ff_hot | ff_hot at 1.62 V |
+|---|---|---|---|---|
+| VIN = 0 V | -0.071 | -0.021 | -0.080 | -0.083 |
+| VIN = 0.6 V | -0.016 | 0.000 | -0.065 | -0.023 |
+| VIN = 1.2 V | 0.004 | -0.001 | 0.024 | 0.041 |
+
+The largest disturbance is 0.083 mV (0.018 LSB), well inside the budget. Note that VTH recovers slowly from a trial that drives the preamp to a rail. In the excursion runs below, 450 ns after TOP returns from a rail to VTH (just before the next decision), VTH is still 0.21 mV high after TOP sat at 0 V and 0.10 mV high after it sat at 1.2 V, at ff_hot. That is also inside 0.47 mV, but it is the figure to watch for the decisions that follow a large trial.
+
+### Charge drawn from TOP
+
+In a conversion TOP floats on the array, so any charge that the comparator's input takes from it moves TOP by that charge over C_dac. `benches/comparator_charge.sp` drives TOP from a source at V through 100 Ohm, onto about 3.9 pF of MIM as the array, with the preamp, latch, bias and ladder attached. SAMPLE falls at 1.5 us, so INP leaves VTH and joins TOP, and at 2 us the source moves TOP to VTH as the search would end. A twin of the source, resistor and MIM without the comparator runs beside it, and its charge is subtracted, so what is left is the charge that the comparator's input (with the 2 fF estimated wire of sar_afe on TOP) drew. It is divided by C_dac (3.9 pF) and the LSB (4.6875 mV). Positive means drawn from TOP. The bow is the largest distance from the straight line through the two ends.
+
+| V(TOP) (V) | tt (LSB) | ss_cold (LSB) | ff_hot (LSB) |
+|---|---|---|---|
+| 0.0 | 0.0688 | 0.0791 | 0.0558 |
+| 0.1 | 0.0545 | 0.0646 | 0.0430 |
+| 0.2 | 0.0403 | 0.0503 | 0.0291 |
+| 0.3 | 0.0262 | 0.0359 | 0.0152 |
+| 0.4 | 0.0121 | 0.0217 | 0.0014 |
+| 0.5 | -0.0019 | 0.0074 | -0.0124 |
+| 0.6 | -0.0158 | -0.0068 | -0.0261 |
+| 0.7 | -0.0298 | -0.0210 | -0.0398 |
+| 0.8 | -0.0437 | -0.0352 | -0.0535 |
+| 0.9 | -0.0577 | -0.0493 | -0.0672 |
+| 1.0 | -0.0716 | -0.0635 | -0.0809 |
+| 1.1 | -0.0856 | -0.0777 | -0.0946 |
+| 1.2 | -0.0996 | -0.0919 | -0.1083 |
+| bow | 0.0005 | 0.0004 | 0.0008 |
+
+The bow is at most 0.0008 LSB against the 0.25 LSB allowed. Because INP starts and ends every conversion on VTH, the pair's gate charge cancels, and what is left is 2.5 to 2.6 fC/V of linear capacitance (the wire and the join's off-state overlap and junction on the TOP side) plus a constant of -0.1 to -0.5 fC from the join's own switching. The slope is a gain error of about 0.17 LSB across the range and the constant an offset, both of which the endpoint correction removes.
+
+Commands: `signoff sim benches/characterisation.toml comparator_charge --corner tt` and `... --corner ss_cold,ff_hot -j 1`. View: schematic (the core is not in the deck).
+
+### Noise estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an estimate from `.noise` (with the sparse solver, since KLU breaks it). `benches/comparator_noise.sp` holds the preamp, latch (in precharge), bias and ladder, with TOP at VTH on the 3.9 pF of MIM through a silent 100 Ohm resistor, since the noise sampled on the array belongs to the sampler. It adds three parts, each referred to the input:
+
+- the preamp with the join closed (SAMPLE low), from its output noise on OUTP - OUTN from 1 kHz to 100 GHz over the gain at 10 kHz. The stored offset is refreshed at every conversion and the longest test-mode hold is of the order of 100 us, so lower frequencies cancel. This part includes the ladder's noise on VTH, which reaches the pair's other gate.
+- the noise frozen on the storage capacitors when the reset opens, from the output noise on OUTP - OUTN with SAMPLE high (reset closed, INP on VTH) over the same band, divided by the gain. It holds the kT/C of the reset switches on the actual capacitance and the preamp's own noise that passes the storage capacitors while they are reset. The plain sqrt(2 kT / 300 fF) over the gain is given beside it for comparison.
+- the noise frozen on INP when it leaves VTH. Its total on INP is kT/C_INP, and the join shares that charge with the array, so on TOP it is kT / (rms C_dac).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| tail current (uA) | 1.245 | 0.867 | 1.844 |
+| gain to the latch inputs at 10 kHz | 12.65 | 10.89 | 13.03 |
+| preamp with the join closed (uV rms) | 176.0 | 153.5 | 211.9 |
+| VTH's own noise, not referred (uV rms) | 36.7 | 30.3 | 45.0 |
+| sampled on the storage capacitors (uV rms) | 62.2 | 100.3 | 62.1 |
+| sqrt(2 kT / 300 fF) over the gain (uV rms) | 13.1 | 13.4 | 14.7 |
+| sampled on INP, shared with the array (uV rms) | 1.7 | 1.5 | 2.0 |
+| total (uV rms) | 186.7 | 183.3 | 220.8 |
+| total (LSB rms) | 0.040 | 0.039 | 0.047 |
+
+The estimate is at most 0.047 LSB rms against the 0.15 LSB allowed. The preamp's own noise dominates, and the noise frozen at the reset is several times the plain kT/C because the preamp's wideband noise passes the storage capacitors while they are reset. The latch's own noise is not included, since its input pair sees the preamp's gain ahead of it.
+
+Commands: `signoff sim benches/characterisation.toml comparator_noise --corner tt,ss_cold,ff_hot -j 1`. View: schematic. All figures in this section are estimates from `.noise`.
+
+### Offset drift
+
+The command bench `sarbench/drift.py` finds the trip point of the whole decision path in test mode (TCODE = 128, TRIM = 32) twice on each mismatch sample: at 1.8 V and 27 C on the corner's process, and at the corner's own supply and temperature. Each trip point is a bisection on single decisions to 20 uV, in `benches/decision.sp` with the drawn core. Note that this deck's guard (build/benches/guard_decision.spice) holds the step to 100 ps after CMPCLK rises, not 50 ps. The drift is the second minus the first. The budget asks for a drift of the offset left after storage with sigma at most 0.4 mV (1.2 mV at 3 sigma).
+
+| figure over 20 mismatch samples (mV) | ff_hot | ss_cold |
+|---|---|---|
+| offset at 1.8 V and 27 C, mean and sigma | 0.27, 0.45 | 0.44, 0.39 |
+| offset at the corner, mean and sigma | 0.10, 0.43 | 0.31, 0.44 |
+| drift, mean | -0.17 | -0.13 |
+| drift, sigma | 0.23 | 0.25 |
+| drift, rms | 0.28 | 0.27 |
+| drift, smallest and largest | -0.55, 0.18 | -0.64, 0.43 |
+
+The drift's sigma is 0.23 mV at ff_hot and 0.25 mV at ss_cold, inside the 0.4 mV of the budget, and the worst of the 40 drifting samples, -0.64 mV, is well inside 1.2 mV. Both corners share a mean drift of about -0.15 mV, which the samples carry on top of their own spread. The offset left after storage has a sigma of about 0.4 mV before trim, against 8.9 mV for the preamp of the first converter.
+
+Commands: `signoff sim benches/characterisation.toml drift --corner ff_hot --samples 20 -j 1` and the same with `--corner ss_cold`, each with its own `--out`. View: schematic for preamp, latch, bias and threshold, the drawn core's extraction for sampler and DAC. The runs used one core each (`-j 1`) because other runs shared the machine, which changes nothing in the results.
