@@ -183,9 +183,11 @@ core's capacitance-only extraction, unless a row says otherwise.
      - With a latch input reset to 0.4 V, a preamp saturated by TOP at 0.02 V couples it below
        ground at ff_hot, the NMOS reset switch conducts, and the stored offset moves by about
        2 LSB for every later decision.
-     - The latch inputs are reset to mid-supply (two equal diode PMOS, each in its own well)
-       through transmission gates, the latch has an NMOS lvt input pair, and the preamp's
-       output swing is limited by its cascodes and NMOS loads.
+     - The latch inputs are reset through transmission gates to 0.4 VDD (five equal diode PMOS,
+       each in its own well), because a saturated preamp moves one latch input down by its
+       output common mode (0.36 to 0.48 V) and the other up by 0.5 to 0.85 V. The latch has an
+       NMOS lvt input pair. A reset level of VDD/2 let the rising input reach 0.13 V above VDD at
+       ss_cold (design note "Latch input above VDD at ss_cold with TOP at a rail").
      - The comparator record, TOP at 0 V and 1.2 V for a conversion and a 100 us test-mode
        hold at ff_hot and ss_cold; the conversion rows with both end inputs at every corner.
    * - AR9

@@ -104,17 +104,22 @@ XRP8 rp7 cm VSS sky130_fd_pr__res_high_po w=0.35 l=217
 XCSP OUTP dp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 300 fF, ten times the latch input
 XCSN OUTN dn sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; matched to XCSP
 
-* reset level near mid-supply
-* Two equal diode-connected PMOS, each in its own well, halve the supply at every corner, so the
-* floating latch inputs have the same room above and below. Only its common mode reaches the
+* reset level at 0.4 VDD
+* Five equal diode-connected PMOS, each in its own well, divide the supply exactly at every
+* corner. A saturated preamp pulls one output to ground, by its common mode of 0.36 to 0.48 V,
+* and pushes the other up to near the pair's source, by 0.54 to 0.85 V, so the floating latch
+* inputs need more room above their reset level than below it. Only the common mode reaches the
 * latch, so a high source impedance does no harm.
-XMID1 mid mid VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long for a few nA
-XMID2 VSS VSS mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to XMID1, well on its source
+XMID1 mid1 mid1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long for a few nA
+XMID2 mid2 mid2 mid1 mid1 sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to XMID1, well on its source
+XMID3 mid mid mid2 mid2 sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to XMID1, well on its source
+XMID4 mid4 mid4 mid mid sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to XMID1, well on its source
+XMID5 VSS VSS mid4 mid4 sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to XMID1, well on its source
 XCMID mid VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; about 140 fF, holds the level while the switches close
 
 * reset switches
 XRSPN OUTP rst_on mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; L = 0.5 for leakage while the latch input floats
-XRSPP OUTP rst_onb mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; completes the gate near mid-supply
+XRSPP OUTP rst_onb mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; helps the NMOS at high supply
 XRSNN OUTN rst_on mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to XRSPN
 XRSNP OUTN rst_onb mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to XRSPP
 

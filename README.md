@@ -12,7 +12,7 @@ preamplifier and a double-tail latch, and the SAR logic steps the DAC bottom pla
 binary search. The sampler, the array and its bottom-plate drivers are one drawn cell, sar_core.
 
 The comparator stores its own offset while the converter tracks. The preamp's input sits on VTH
-and its outputs charge two storage capacitors whose latch side is held at mid-supply. When the
+and its outputs charge two storage capacitors whose latch side is held at 0.4 VDD. When the
 input is held, the latch side is let go first, then the preamp's input leaves VTH and joins TOP,
 so every decision compares TOP with VTH around the stored state, and only the latch's small
 offset, divided by the preamp's gain of 11 to 14, is left for the trim and for drift.

@@ -1,5 +1,7 @@
 # Comparator characterisation
 
+This record describes the first comparator, before offset storage. The comparator with offset storage that replaced it is described in "Comparator with output offset storage".
+
 The comparator is a continuous preamplifier followed by a clocked latch. In sar_preamp a pfet_01v8_lvt pair (W = 11.5 um, L = 0.35 um) takes its tail current from five copies of the bias unit device. Gate-grounded pfet_01v8 cascodes keep the short pair at a fixed drain voltage. Each side is loaded by eight res_high_po segments in series (W = 1 um, L = 218 um, the unit of the bias resistor), about 570 kOhm at tt. In sar_latch a PMOS-input StrongARM latch evaluates while CMPCLK is high. Two inverters copy its outputs into a NAND set-reset latch that holds DEC while CMPCLK is low, and an inverter drives the DEC pin.
 
 In the converter the tail is five times the beta-multiplier current of sar_bias, which is n Vt ln(8) over the bias resistor. The loads are twice that resistor, so the output common mode is five times the drop across it (71 mV at tt, hence 0.355 V) and is roughly proportional to absolute temperature. The gain and the output common mode therefore follow the ratio of two matched resistors and not their absolute value. The earlier loads, long nfet_01v8 devices with their gates on VDD, collapsed at 125 C and low supply (see "Preamp outputs stuck high when hot at low supply").
