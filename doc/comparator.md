@@ -19,7 +19,7 @@ From then on OUTP - OUTN is the gain times (V(TOP) - V(VTH)), with the preamp's 
 
 The latch decides while CMPCLK is high. Its first stage is an nfet_01v8_lvt pair (W = 5 um, L = 1 um) whose drains DN and DP are precharged to VDD while CMPCLK is low. When CMPCLK rises the precharge lets go, the drains discharge at rates set by OUTP and OUTN, and a cross-coupled second stage (SETA, SETB, with its own tail on CMPCLK) regenerates. Two isolation inverters copy SETA and SETB into a NAND set-reset latch, which holds DEC while CMPCLK is low.
 
-Because the latch inputs float on AC coupling, their common mode is free of the preamp's. A large trial saturates the preamp, and each latch input then moves by the coupled share of the preamp's whole output swing. With the reset level near mid-supply, both inputs keep room above and below, so the reset switches stay off and the stored offset survives a conversion or a long test-mode hold.
+Because the latch inputs float on AC coupling, their common mode is free of the preamp's. A large trial saturates the preamp, and each latch input then moves by the coupled share of the preamp's whole output swing. The reset level near mid-supply is meant to leave both inputs room above and below, so that the reset switches stay off and the stored offset survives a conversion or a long test-mode hold. The excursion runs below show where that margin ends.
 
 | net | block | what it is |
 |---|---|---|
@@ -73,7 +73,7 @@ The same runs read V(VTH) 50 ns before SAMPLE falls and at the instant CMPCLK cr
 | VIN = 0.6 V | -0.016 | 0.000 | -0.065 | -0.023 |
 | VIN = 1.2 V | 0.004 | -0.001 | 0.024 | 0.041 |
 
-The largest disturbance is 0.083 mV (0.018 LSB), well inside the budget. Note that VTH recovers slowly from a trial that drives the preamp to a rail. In the excursion runs below, 450 ns after TOP returns from a rail to VTH (just before the next decision), VTH is still 0.21 mV high after TOP sat at 0 V and 0.10 mV high after it sat at 1.2 V, at ff_hot. That is also inside 0.47 mV, but it is the figure to watch for the decisions that follow a large trial.
+The largest disturbance is 0.083 mV (0.018 LSB), well inside the budget. VTH also recovers slowly from a trial that drives the preamp to a rail. In the excursion runs below, 450 ns after TOP returns from a rail to VTH (just before the next decision), VTH is still up to 0.058 mV away from its value before the excursion at ff_hot and 0.017 mV at ss_cold. That is inside the budget as well.
 
 ### Charge drawn from TOP
 
@@ -124,6 +124,38 @@ The estimate is at most 0.047 LSB rms against the 0.15 LSB allowed. The preamp's
 
 Commands: `signoff sim benches/characterisation.toml comparator_noise --corner tt,ss_cold,ff_hot -j 1`. View: schematic. All figures in this section are estimates from `.noise`.
 
+### Latch inputs with TOP at a rail
+
+`benches/comparator_excursion.sp` holds the preamp, latch, bias and ladder, with TOP driven through 100 Ohm onto the 3.9 pF of MIM. CLK runs at 1 MHz, so CMPCLK is high from every whole microsecond for 0.5 us. SAMPLE falls at 1.5 us with TOP at VTH, and TOP stays there for five decisions. The latch-input difference OUTP - OUTN is read 50 ns before the sixth, at 6.95 us. TOP then goes to 0 V or 1.2 V for eight decisions (a conversion) or for 100 decisions (a 100 us test-mode hold), and returns to VTH half a microsecond before the next decision. The difference is read again just before that decision, 2 us later and 5 us later, and a 2 mV step of TOP after that gives the gain. Each reading is referred to the input through that gain and corrected for V(VTH), which recovers slowly. The change of the stored offset is the reading 5 us after the return minus the one before the excursion. The reading before the next decision also holds the preamp's own recovery from the rail.
+
+The minimum and maximum of OUTP and OUTN are taken from 1.6 us to the next decision after the return, so they include the five decisions with TOP at VTH. The reset switches' currents are the largest magnitude of @m...[id] of XRSPN, XRSPP, XRSNN and XRSNP over the same window.
+
+| ss_cold (VDD 1.62 V, mid 0.81 V) | conversion, TOP 0 V | conversion, TOP 1.2 V | hold, TOP 0 V | hold, TOP 1.2 V |
+|---|---|---|---|---|
+| OUTP min, max (V) | 0.351, 1.101 | 0.682, 1.748 | 0.351, 1.101 | 0.682, 1.751 |
+| OUTN min, max (V) | 0.682, 1.656 | 0.351, 1.101 | 0.682, 1.657 | 0.351, 1.101 |
+| highest latch input above VDD (mV) | 36 | 128 | 37 | 131 |
+| reset switch current, largest (fA) | 0.00005 | 0.005 | 0.00005 | 0.005 |
+| gain to the latch inputs | 10.46 | 10.46 | 10.46 | 10.46 |
+| stored offset change, referred to the input (uV) | 14.0 | -1.3 | 4.8 | 89.3 |
+| the same 2 us after the return (uV) | 15.2 | -0.3 | 3.9 | 94.1 |
+| error at the next decision after the return (uV) | -327 | 367 | -337 | 453 |
+
+| ff_hot (VDD 1.98 V, mid 0.99 V) | conversion, TOP 0 V | conversion, TOP 1.2 V | hold, TOP 0 V | hold, TOP 1.2 V |
+|---|---|---|---|---|
+| OUTP min, max (V) | 0.598, 1.464 | 0.806, 1.800 | HFL_OUTP | HFH_OUTP |
+| OUTN min, max (V) | 0.804, 1.706 | 0.594, 1.464 | HFL_OUTN | HFH_OUTN |
+| headroom of the highest latch input to VDD (mV) | 274 | 180 | HFL_HEAD | HFH_HEAD |
+| reset switch current, largest (fA) | 0.24 | 4.0 | HFL_SW | HFH_SW |
+| gain to the latch inputs | 12.32 | 12.32 | HFL_GAIN | HFH_GAIN |
+| stored offset change, referred to the input (uV) | 16.7 | -28.0 | HFL_SHIFT | HFH_SHIFT |
+| the same 2 us after the return (uV) | 16.6 | -28.5 | HFL_MID | HFH_MID |
+| error at the next decision after the return (uV) | 5 | -18 | HFL_NEXT | HFH_NEXT |
+
+EXCURSION_TEXT
+
+Commands: `signoff sim benches/characterisation.toml comparator_excursion --corner ss_cold` and `... --corner ff_hot`, each with its own `--out`. View: schematic (the core is not in the deck).
+
 ### Offset drift
 
 The command bench `sarbench/drift.py` finds the trip point of the whole decision path in test mode (TCODE = 128, TRIM = 32) twice on each mismatch sample: at 1.8 V and 27 C on the corner's process, and at the corner's own supply and temperature. Each trip point is a bisection on single decisions to 20 uV, in `benches/decision.sp` with the drawn core. Note that this deck's guard (build/benches/guard_decision.spice) holds the step to 100 ps after CMPCLK rises, not 50 ps. The drift is the second minus the first. The budget asks for a drift of the offset left after storage with sigma at most 0.4 mV (1.2 mV at 3 sigma).
@@ -137,6 +169,13 @@ The command bench `sarbench/drift.py` finds the trip point of the whole decision
 | drift, rms | 0.28 | 0.27 |
 | drift, smallest and largest | -0.55, 0.18 | -0.64, 0.43 |
 
-The drift's sigma is 0.23 mV at ff_hot and 0.25 mV at ss_cold, inside the 0.4 mV of the budget, and the worst of the 40 drifting samples, -0.64 mV, is well inside 1.2 mV. Both corners share a mean drift of about -0.15 mV, which the samples carry on top of their own spread. The offset left after storage has a sigma of about 0.4 mV before trim, against 8.9 mV for the preamp of the first converter.
+The drift's sigma is 0.23 mV at ff_hot and 0.25 mV at ss_cold, inside the 0.4 mV of the budget, and the worst of the 40 drifting samples, -0.64 mV, is well inside 1.2 mV. Both corners share a mean drift of about -0.15 mV, which the samples carry on top of their own spread. The offset left after storage has a sigma of about 0.4 mV before trim, so the trim code will sit near 32.
 
 Commands: `signoff sim benches/characterisation.toml drift --corner ff_hot --samples 20 -j 1` and the same with `--corner ss_cold`, each with its own `--out`. View: schematic for preamp, latch, bias and threshold, the drawn core's extraction for sampler and DAC. The runs used one core each (`-j 1`) because other runs shared the machine, which changes nothing in the results.
+
+## Not covered
+
+- Mismatch in the phase sequence. The delay cells and the gates that decode them ran without mismatch, so the smallest gap of 1.12 ns has no statistics yet.
+- The excursion at the crossings. ff at 125 C and 1.62 V is where the rising latch input has the least room (see the note on the latch input above VDD), and it was not run with the excursion bench.
+- The latch's own noise, and any noise figure from a transient. ngspice devices are silent in transient, so every noise figure here is an estimate from `.noise`.
+- The settling of the preamp within 300 ns of an ordinary trial. The excursion bench reads the error only 450 ns after a return from a rail, which is the worst trial there is.
