@@ -138,7 +138,8 @@ core's capacitance-only extraction, unless a row says otherwise.
        worked at 3 sigma for the worst of 40 drifting samples.
      - The offset row on 20 mismatch samples at tt, ss_cold and ff_hot: worst 0.181, 0.159 and
        0.181 LSB after trim. The comparator record, drift of the trip point from 1.8 V, 27 C
-       to ff_hot and ss_cold on 20 samples.
+       to ff_hot and ss_cold on 20 samples: sigma 0.054 and 0.058 mV, worst -0.215 mV, against
+       0.4 mV sigma in the budget.
    * - AR3
      - minor
      - A pair eight times larger with its well on its source couples about 13 fC onto VTH when
@@ -185,11 +186,15 @@ core's capacitance-only extraction, unless a row says otherwise.
        2 LSB for every later decision.
      - The latch inputs are reset through transmission gates to 0.4 VDD (five equal diode PMOS,
        each in its own well), because a saturated preamp moves one latch input down by its
-       output common mode (0.36 to 0.48 V) and the other up by 0.5 to 0.85 V. The latch has an
+       output common mode (0.36 to 0.48 V) and the other up by 0.5 to 1.1 V. The latch has an
        NMOS lvt input pair. A reset level of VDD/2 let the rising input reach 0.13 V above VDD at
-       ss_cold (design note "Latch input above VDD at ss_cold with TOP at a rail").
+       ss_cold. At 0.4 VDD both inputs stay inside the rails at ff_hot and at ff, 125 C, 1.62 V
+       (0.28 V to spare), but at ss_cold the rising input still reaches 0.11 V above VDD, with
+       the stored offset moved by at most 0.11 mV. That part of the fix is open, in the pending
+       list (design note "Latch input above VDD at ss_cold with TOP at a rail").
      - The comparator record, TOP at 0 V and 1.2 V for a conversion and a 100 us test-mode
-       hold at ff_hot and ss_cold; the conversion rows with both end inputs at every corner.
+       hold at ff_hot, ss_cold and ff, 125 C, 1.62 V; the conversion rows with both end inputs
+       at every corner.
    * - AR9
      - minor
      - The off switch that holds INP on VTH sits between VTH and TOP through the hold. A

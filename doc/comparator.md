@@ -6,7 +6,7 @@ The comparator decides whether TOP, the top plate of the capacitor DAC, is above
 
 The preamp is a pfet_01v8_lvt pair (W = 8 um, L = 0.5 um) with its well on VDD, fed by a tail of five copies of the bias unit device (1.25 uA at tt). Cascodes of the same size sit on the pair's drains, and each side is loaded by an NMOS whose gate and a res_high_po string of 1.7 MOhm meet at the output common mode `cm`. The NMOS loads set the common mode, while the strings set the differential gain. Since the strings are the bias resistor's own kind, gm R follows a resistor ratio at every corner.
 
-Each preamp output (`dp`, `dn`) drives a latch input (OUTP, OUTN) through a 300 fF MIM storage capacitor. While SAMPLE is high, the preamp's input INP sits on VTH through a long NMOS switch (XSV, L = 1 um), so both pair gates see VTH and the preamp's outputs carry only its own offset. The latch side of each storage capacitor is held at `mid`, a level near VDD/2 made by two diode-connected PMOS. The capacitors therefore charge to the preamp's output offset, and OUTP - OUTN is zero at the end of tracking.
+Each preamp output (`dp`, `dn`) drives a latch input (OUTP, OUTN) through a 300 fF MIM storage capacitor. While SAMPLE is high, the preamp's input INP sits on VTH through a long NMOS switch (XSV, L = 1 um), so both pair gates see VTH and the preamp's outputs carry only its own offset. The latch side of each storage capacitor is held at `mid`, 0.4 VDD, made by a string of five equal diode-connected PMOS, each in its own well, with three above the tap and two below. The capacitors therefore charge to the preamp's output offset, and OUTP - OUTN is zero at the end of tracking.
 
 When SAMPLE falls, the preamp's own chain of three delay cells makes S1, S2 and S3 from it, a few ns apart, and these do the following in order:
 
@@ -19,7 +19,7 @@ From then on OUTP - OUTN is the gain times (V(TOP) - V(VTH)), with the preamp's 
 
 The latch decides while CMPCLK is high. Its first stage is an nfet_01v8_lvt pair (W = 5 um, L = 1 um) whose drains DN and DP are precharged to VDD while CMPCLK is low. When CMPCLK rises the precharge lets go, the drains discharge at rates set by OUTP and OUTN, and a cross-coupled second stage (SETA, SETB, with its own tail on CMPCLK) regenerates. Two isolation inverters copy SETA and SETB into a NAND set-reset latch, which holds DEC while CMPCLK is low.
 
-Because the latch inputs float on AC coupling, their common mode is free of the preamp's. A large trial saturates the preamp, and each latch input then moves by the coupled share of the preamp's whole output swing. The reset level near mid-supply is meant to leave both inputs room above and below, so that the reset switches stay off and the stored offset survives a conversion or a long test-mode hold. The excursion runs below show where that margin ends.
+Because the latch inputs float on AC coupling, their common mode is free of the preamp's. A large trial saturates the preamp, and each latch input then moves by the coupled share of the preamp's whole output swing. A saturated preamp moves one latch input down by about its output common mode and the other up by more, so the reset level sits below mid-supply, at 0.4 VDD, to leave both inputs room above and below. The reset switches then stay off and the stored offset survives a conversion or a long test-mode hold. A reset level of VDD/2, the first choice, let the rising input reach 0.13 V above VDD at ss_cold (design note "Latch input above VDD at ss_cold with TOP at a rail"). The excursion runs below show the margin at 0.4 VDD.
 
 | net | block | what it is |
 |---|---|---|
@@ -130,31 +130,42 @@ Commands: `signoff sim benches/characterisation.toml comparator_noise --corner t
 
 The minimum and maximum of OUTP and OUTN are taken from 1.6 us to the next decision after the return, so they include the five decisions with TOP at VTH. The reset switches' currents are the largest magnitude of @m...[id] of XRSPN, XRSPP, XRSNN and XRSNP over the same window.
 
-| ss_cold (VDD 1.62 V, mid 0.81 V) | conversion, TOP 0 V | conversion, TOP 1.2 V | hold, TOP 0 V | hold, TOP 1.2 V |
+| ss_cold (VDD 1.62 V, mid 0.648 V) | conversion, TOP 0 V | conversion, TOP 1.2 V | hold, TOP 0 V | hold, TOP 1.2 V |
 |---|---|---|---|---|
-| OUTP min, max (V) | 0.351, 1.101 | 0.682, 1.748 | 0.351, 1.101 | 0.682, 1.751 |
-| OUTN min, max (V) | 0.682, 1.656 | 0.351, 1.101 | 0.682, 1.657 | 0.351, 1.101 |
-| highest latch input above VDD (mV) | 36 | 128 | 37 | 131 |
-| reset switch current, largest (fA) | 0.00005 | 0.005 | 0.00005 | 0.005 |
+| OUTP min, max (V) | 0.337, 1.071 | 0.672, 1.729 | 0.337, 1.071 | 0.672, 1.732 |
+| OUTN min, max (V) | 0.672, 1.638 | 0.336, 1.072 | 0.672, 1.639 | 0.336, 1.072 |
+| headroom of the highest latch input to VDD (mV) | -18 | -109 | -19 | -112 |
+| reset switch current, largest (fA) | 0.00002 | 0.0018 | 0.00002 | 0.0020 |
 | gain to the latch inputs | 10.46 | 10.46 | 10.46 | 10.46 |
-| stored offset change, referred to the input (uV) | 14.0 | -1.3 | 4.8 | 89.3 |
-| the same 2 us after the return (uV) | 15.2 | -0.3 | 3.9 | 94.1 |
-| error at the next decision after the return (uV) | -327 | 367 | -337 | 453 |
+| stored offset change, referred to the input (uV) | 12.2 | 10.9 | -8.9 | 107.9 |
+| the same 2 us after the return (uV) | 12.4 | 11.3 | -9.3 | 112.7 |
+| error at the next decision after the return (uV) | -331 | 378 | -352 | 471 |
 
-| ff_hot (VDD 1.98 V, mid 0.99 V) | conversion, TOP 0 V | conversion, TOP 1.2 V | hold, TOP 0 V | hold, TOP 1.2 V |
+| ff_hot (VDD 1.98 V, mid 0.792 V) | conversion, TOP 0 V | conversion, TOP 1.2 V | hold, TOP 0 V | hold, TOP 1.2 V |
 |---|---|---|---|---|
-| OUTP min, max (V) | 0.598, 1.464 | 0.806, 1.800 | HFL_OUTP | HFH_OUTP |
-| OUTN min, max (V) | 0.804, 1.706 | 0.594, 1.464 | HFL_OUTN | HFH_OUTN |
-| headroom of the highest latch input to VDD (mV) | 274 | 180 | HFL_HEAD | HFH_HEAD |
-| reset switch current, largest (fA) | 0.24 | 4.0 | HFL_SW | HFH_SW |
-| gain to the latch inputs | 12.32 | 12.32 | HFL_GAIN | HFH_GAIN |
-| stored offset change, referred to the input (uV) | 16.7 | -28.0 | HFL_SHIFT | HFH_SHIFT |
-| the same 2 us after the return (uV) | 16.6 | -28.5 | HFL_MID | HFH_MID |
-| error at the next decision after the return (uV) | 5 | -18 | HFL_NEXT | HFH_NEXT |
+| OUTP min, max (V) | 0.421, 1.141 | 0.643, 1.546 | 0.421, 1.141 | 0.640, 1.547 |
+| OUTN min, max (V) | 0.656, 1.462 | 0.418, 1.140 | 0.656, 1.464 | 0.418, 1.140 |
+| headroom of the highest latch input to VDD (mV) | 518 | 434 | 516 | 433 |
+| reset switch current, largest (fA) | 0.32 | 0.35 | 0.32 | 0.35 |
+| gain to the latch inputs | 12.40 | 12.40 | 12.39 | 12.39 |
+| stored offset change, referred to the input (uV) | 16.5 | -21.0 | 205.4 | -228.2 |
+| the same 2 us after the return (uV) | 16.0 | -20.6 | 214.3 | -238.2 |
+| error at the next decision after the return (uV) | 4.8 | -10.7 | 203.3 | -228.7 |
 
-EXCURSION_TEXT
+| ff, 125 C, 1.62 V (mid 0.648 V) | conversion, TOP 0 V | conversion, TOP 1.2 V | hold, TOP 0 V | hold, TOP 1.2 V |
+|---|---|---|---|---|
+| OUTP min, max (V) | 0.309, 0.915 | 0.526, 1.340 | 0.309, 0.915 | 0.523, 1.341 |
+| OUTN min, max (V) | 0.561, 1.253 | 0.301, 0.915 | 0.561, 1.255 | 0.301, 0.915 |
+| headroom of the highest latch input to VDD (mV) | 367 | 280 | 365 | 279 |
+| reset switch current, largest (fA) | 6.3 | 7.6 | 6.3 | 7.6 |
+| gain to the latch inputs | 11.96 | 11.96 | 11.96 | 11.96 |
+| stored offset change, referred to the input (uV) | 7.5 | -15.0 | 84.0 | -154.2 |
+| the same 2 us after the return (uV) | 6.2 | -13.5 | 87.0 | -160.3 |
+| error at the next decision after the return (uV) | -4.2 | -3.7 | 75.3 | -149.3 |
 
-Commands: `signoff sim benches/characterisation.toml comparator_excursion --corner ss_cold` and `... --corner ff_hot`, each with its own `--out`. View: schematic (the core is not in the deck).
+The reset at 0.4 VDD keeps both latch inputs inside the rails at ff_hot and at ff, 125 C, 1.62 V, with at least 0.28 V to spare, but not at ss_cold. There the preamp's saturated swing is the largest (the rising input moves by 1.08 V) and the rising input still ends 109 mV above VDD in a conversion and 112 mV in a 100 us hold, against 128 and 131 mV with the reset at VDD/2. The reset switch's junction then carries about 2 aA at -40 C, and the stored offset moves by at most 0.11 mV (0.023 LSB), so the decisions are not disturbed, but the design review's aim that both inputs stay inside the rails is missed at ss_cold. A lower reset level alone does not close it, because the falling input ends only 0.34 V above VSS. The error at the next decision at ss_cold, about 0.35 to 0.47 mV, is the preamp's own recovery from the rail 450 ns after TOP returns, and it is absent 2 us later. The stored offset changes by up to 0.24 mV over a 100 us hold at ff_hot, through the reset switches' leakage, which is 0.05 LSB.
+
+Commands: `signoff sim benches/characterisation.toml comparator_excursion --corner ss_cold,ff_hot -j 2` and `... --corner ff_hot --at vdd=1.62 --out build/signoff/exc_ff_low -j 1`, run on 2026-12-25 on the design with the 0.4 VDD reset. View: schematic (the core is not in the deck).
 
 ### Offset drift
 
@@ -162,20 +173,23 @@ The command bench `sarbench/drift.py` finds the trip point of the whole decision
 
 | figure over 20 mismatch samples (mV) | ff_hot | ss_cold |
 |---|---|---|
-| offset at 1.8 V and 27 C, mean and sigma | 0.27, 0.45 | 0.44, 0.39 |
-| offset at the corner, mean and sigma | 0.10, 0.43 | 0.31, 0.44 |
-| drift, mean | -0.17 | -0.13 |
-| drift, sigma | 0.23 | 0.25 |
-| drift, rms | 0.28 | 0.27 |
-| drift, smallest and largest | -0.55, 0.18 | -0.64, 0.43 |
+| offset at 1.8 V and 27 C, mean and sigma | -0.55, 0.34 | -0.37, 0.34 |
+| offset at the corner, mean and sigma | -0.64, 0.35 | -0.38, 0.37 |
+| drift, mean | -0.089 | -0.014 |
+| drift, sigma | 0.054 | 0.058 |
+| drift, rms | 0.103 | 0.058 |
+| drift, smallest and largest | -0.215, 0.000 | -0.156, 0.078 |
 
-The drift's sigma is 0.23 mV at ff_hot and 0.25 mV at ss_cold, inside the 0.4 mV of the budget, and the worst of the 40 drifting samples, -0.64 mV, is well inside 1.2 mV. Both corners share a mean drift of about -0.15 mV, which the samples carry on top of their own spread. The offset left after storage has a sigma of about 0.4 mV before trim, so the trim code will sit near 32.
+The drift's sigma is 0.054 mV at ff_hot and 0.058 mV at ss_cold, far inside the 0.4 mV of the budget, and the worst of the 40 drifting samples, -0.215 mV, is well inside 1.2 mV. The trip points come from bisections that end on a grid of about 20 uV, so the smallest drifts are not resolved. The offset left after storage has a sigma of about 0.35 mV and a mean of -0.4 to -0.6 mV before trim; the trim code moves by about 0.8 mV a step, so it sits within one step of 32.
 
-Commands: `signoff sim benches/characterisation.toml drift --corner ff_hot --samples 20 -j 1` and the same with `--corner ss_cold`, each with its own `--out`. View: schematic for preamp, latch, bias and threshold, the drawn core's extraction for sampler and DAC. The runs used one core each (`-j 1`) because other runs shared the machine, which changes nothing in the results.
+An earlier run of the same bench, with the latch inputs reset to VDD/2 and the decision deck at the default reltol of 1e-3, gave a drift sigma of 0.23 mV at ff_hot and 0.25 mV at ss_cold (worst -0.64 mV). Two things changed between the runs: the reset level, and the decision deck's reltol, now 1e-4 because the stored offset on the floating latch inputs must survive long time steps. The runs do not tell how much of the earlier spread each change removed. At reltol 1e-3 a single trip point at tt moved by 0.3 mV against a deck on 50 ps steps throughout (design note "StrongARM decisions need a 50 ps time step", section "Later: the step guard and reltol"), which is the size of the earlier spread.
+
+Command: `signoff sim benches/characterisation.toml drift --corner ss_cold,ff_hot --samples 20 -j 5`, run on 2026-12-25 on the design with the 0.4 VDD reset. View: schematic for preamp, latch, bias and threshold, the drawn core's extraction for sampler and DAC.
 
 ## Not covered
 
 - Mismatch in the phase sequence. The delay cells and the gates that decode them ran without mismatch, so the smallest gap of 1.12 ns has no statistics yet.
-- The excursion at the crossings. ff at 125 C and 1.62 V is where the rising latch input has the least room (see the note on the latch input above VDD), and it was not run with the excursion bench.
+- The excursion at the other crossings (ss at -40 C and 1.62 V is the ss_cold corner itself, sf, fs and the passives against transistors). Only ff at 125 C and 1.62 V was run.
+- The phase sequence, the charge drawn from TOP and the noise estimate above were run with the latch inputs reset to VDD/2 and were not run again at 0.4 VDD. The reset level sets only the latch side of the storage capacitors, but the noise frozen at the reset depends on the reset switches' resistance, which changes with it.
 - The latch's own noise, and any noise figure from a transient. ngspice devices are silent in transient, so every noise figure here is an estimate from `.noise`.
 - The settling of the preamp within 300 ns of an ordinary trial. The excursion bench reads the error only 450 ns after a return from a rail, which is the worst trial there is.

@@ -9,7 +9,9 @@ The reset switches' channels still carry almost nothing at ss_cold (a few aA at 
 The swing is lopsided. The latch inputs are reset to `mid`, which is VDD/2 (0.81 V at ss_cold). The preamp's outputs sit at a common mode of only 0.48 V at ss_cold. When the preamp saturates, the output that loses its current can fall only to ground, which moves its latch input about 0.46 V below mid, while the output that takes the whole tail rises by 0.85 to 0.95 V. The storage capacitors pass nearly all of that to the floating latch inputs. At 1.62 V there is no room for the larger half above mid.
 
 ## Fix
-None yet. The design is unchanged. Two ways out that the figures suggest: a reset level below mid-supply, in proportion to the two halves of the swing (for example about VDD/3), or a clamp on the preamp's output swing, so that the rising side stops well before its latch input reaches VDD. Either must keep the latch's input pair biased on the falling side.
+First step, taken: the reset level is now 0.4 VDD, from a string of five diode-connected PMOS with the tap two devices up from VSS, in proportion to the two halves of the swing. With it the rising input stays 0.43 V below VDD at ff_hot and 0.28 V below at ff, 125 C, 1.62 V, the hot corner with a low supply that the first runs did not cover. At ss_cold it still goes above VDD, by 109 mV in a conversion with TOP at 1.2 V and by 112 mV over a 100 us hold (18 and 19 mV with TOP at 0 V). The stored offset moves by at most 0.11 mV there, so no decision is disturbed, but the margin that the architecture asks for is not there.
+
+At ss_cold the rising input moves up by 1.08 V and the falling one down by 0.31 V, so the whole excursion spans 1.39 V of the 1.62 V supply. A reset level of VDD/3 would put the rising input exactly at VDD, so moving the reset level further cannot close it. What is left is to limit the preamp's output swing, with a clamp or a smaller load at the rising side, while keeping the gain of at least 10 at ff_hot. That is not done, and the miss stands in the pending list as a project row.
 
 ## How it was shown
-The figures are from the schematic, from `signoff sim benches/characterisation.toml comparator_excursion --corner ss_cold` and `... --corner ff_hot`, which print the minimum and maximum of OUTP and OUTN and the reset switches' currents from the hold to the first decision after TOP returns. The comparator record, "Comparator with output offset storage", has the full tables.
+The figures are from the schematic, from `signoff sim benches/characterisation.toml comparator_excursion --corner ss_cold,ff_hot -j 2` and `... --corner ff_hot --at vdd=1.62 --out build/signoff/exc_ff_low -j 1`, run on the design with the 0.4 VDD reset, and from the same bench on the design with the reset at VDD/2 for the figures in "What was seen". The bench prints the minimum and maximum of OUTP and OUTN and the reset switches' currents from the hold to the first decision after TOP returns. The comparator record, "Comparator with output offset storage", has the full tables.
