@@ -52,8 +52,8 @@ core's capacitance-only extraction, unless a row says otherwise.
        a raw START edge during a conversion switches the DAC to TCODE mid-search.
      - START high for two periods, DONE falls when a START is accepted, TEST registered only
        when a START is accepted while idle, a START during a conversion ignored.
-     - ``tests/test_logic.py``: short START, START during a conversion, TEST changed during a
-       conversion.
+     - The logic_bench row (``benches/sar_logic_tb.sv``): short START, START during a
+       conversion, TEST changed during a conversion.
    * - DR5
      - serious
      - Comparing codes with VIN / LSB shows up to 0.86 LSB of quantisation on a perfect
@@ -102,8 +102,9 @@ core's capacitance-only extraction, unless a row says otherwise.
        and D changes while the host reads it.
      - A START is accepted only on a rising edge of the synchronised START seen while idle, and
        START must go low before the next one.
-     - ``tests/test_logic.py``: START held past the end of a conversion, and a START raised
-       during a conversion and still high at its end.
+     - The logic_bench row: START held past the end of a conversion, and a START raised during
+       a conversion and still high at its end. The planted fault
+       ``tests/faults/logic_arm_idle.patch`` fails it.
    * - SR3
      - minor
      - Stepping test-mode codes within one hold can take TOP outside 0 to 1.2 V (code 255 with
@@ -119,7 +120,8 @@ core's capacitance-only extraction, unless a row says otherwise.
        a lost START by waiting for DONE to fall can hang.
      - DONE is high whenever the converter is idle, during and after reset and after a
        test-mode hold ends.
-     - ``tests/test_logic.py``: DONE after reset and after a test-mode hold.
+     - The logic_bench row: DONE after reset and after a test-mode hold. The logic_reset row:
+       no output of the mapped netlist is unknown after reset.
    * - AR1
      - serious
      - A larger preamp pair on TOP goes into triode while tracking a low input, so TOP sees a
