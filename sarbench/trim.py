@@ -24,17 +24,29 @@ def majority(decide, trim, decisions):
     return 2 * ones > decisions
 
 
+class TrimOutOfRange(ValueError):
+    """The search ended on an end code, so the offset may lie beyond the trim's reach."""
+
+    def __init__(self, code):
+        self.code = code
+        super().__init__(f"the trim search ended at code {code}, an end of 0 to {TRIM_CODES - 1}, "
+                         "so the comparator offset lies beyond the trim's reach")
+
+
 def search(decide, decisions=1):
     """Highest trim code at which DEC is 1, by binary search from the MSB.
 
-    decide(trim) returns one comparator decision at that code. It is 0 if DEC is 0 at every
-    code and 63 if DEC is 1 at every code, so a saturated trim shows at the ends of the range.
+    decide(trim) returns one comparator decision at that code. An offset beyond the trim's
+    reach leaves the search at 0 or 63, and a result at either end cannot be told from such an
+    offset, so both ends raise TrimOutOfRange. Codes 1 to 62 are returned.
     """
     code = 0
     for bit in reversed(range(TRIM_BITS)):
         trial = code | (1 << bit)
         if majority(decide, trial, decisions):
             code = trial
+    if code in (0, TRIM_CODES - 1):
+        raise TrimOutOfRange(code)
     return code
 
 

@@ -1,6 +1,8 @@
 import pytest
 
-from sarbench.trim import TRIM_MID, majority, search, trim_input, trip_point
+import sarbench.convert
+import sarbench.offset
+from sarbench.trim import TRIM_MID, TrimOutOfRange, majority, search, trim_input, trip_point
 
 VREF = 1.2
 STEP = 0.8e-3
@@ -36,9 +38,32 @@ def test_search_at_vref_half_would_truncate():
     assert search(comparator(offset, trim_input(VREF, STEP))) == trim + 1
 
 
-def test_search_saturates():
-    assert search(comparator(-40 * STEP, trim_input(VREF, STEP))) == 63
-    assert search(comparator(40 * STEP, trim_input(VREF, STEP))) == 0
+def test_search_beyond_the_top_is_out_of_range():
+    with pytest.raises(TrimOutOfRange, match="code 63") as error:
+        search(comparator(-40 * STEP, trim_input(VREF, STEP)))
+    assert error.value.code == 63
+
+
+def test_search_beyond_the_bottom_is_out_of_range():
+    with pytest.raises(TrimOutOfRange, match="code 0") as error:
+        search(comparator(40 * STEP, trim_input(VREF, STEP)))
+    assert error.value.code == 0
+
+
+@pytest.mark.parametrize("code", [1, 62])
+def test_search_keeps_the_codes_next_to_the_ends(code):
+    offset = (TRIM_MID - code) * STEP
+    assert search(comparator(offset, trim_input(VREF, STEP))) == code
+
+
+@pytest.mark.parametrize("caller", [sarbench.offset, sarbench.convert])
+def test_callers_fail_on_a_trim_out_of_range(caller, monkeypatch, capsys):
+    monkeypatch.setattr(caller, "Corner", lambda: None)
+    monkeypatch.setattr(caller, "production_trim", lambda corner, *args: search(lambda trim: True))
+    status = caller.main([]) if caller is sarbench.offset else caller.main()
+    assert status == 1
+    message = capsys.readouterr().err
+    assert "code 63" in message and "beyond the trim's reach" in message
 
 
 def test_search_counts_decisions():

@@ -179,6 +179,10 @@ finds the highest TRIM at which DEC is still 1. In production each step takes th
 15 decisions, because comparator noise is comparable to a trim step. ngspice devices are silent
 in transient, so the benches take one decision a step. The procedure is `sarbench/trim.py`.
 
+A search that ends at code 0 or 63 cannot be told from an offset beyond the trim's reach, so the
+procedure reports both ends as out of range and the trim fails. The codes it returns lie in 1 to
+62.
+
 ## Layout of the repository
 
 | path | contents |
