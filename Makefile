@@ -1,5 +1,6 @@
 # 8-bit SAR ADC on SKY130
-# Tools: ngspice, Icarus Verilog, Yosys and signoff on PATH, and the kit in $PDK_ROOT.
+# Tools: ngspice, Icarus Verilog, Yosys and signoff on PATH, the kit in $PDK_ROOT, and the
+# OpenROAD flow scripts in $FLOW_HOME for the logic's layout.
 
 export PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
@@ -9,7 +10,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all venv cosim guard cdac threshold core core-png test signoff ci convert sampler-sweep crossings clean
+.PHONY: all venv cosim guard cdac threshold core core-png test signoff ci convert flow sampler-sweep crossings clean
 
 all: venv logic cosim guard cdac threshold core
 
@@ -94,6 +95,10 @@ ci: all test
 # Convert the eight test inputs at typical and print the codes
 convert: all
 	signoff sim $(CONFIG) convert_tt --corner tt
+
+# Layout of the logic through the OpenROAD flow, with its violations and slacks (NUM_CORES sets the threads)
+flow: venv
+	signoff sim $(CONFIG) flow --corner tt
 
 # Sampler gate resistance at ss_cold and hold leakage at ff_hot, outside CI
 sampler-sweep: all
