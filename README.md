@@ -54,7 +54,10 @@ benches. The mismatch rows take 20 samples at each corner shown.
 | bias current, all of sar_bias | 0.8 uA at tt, 1.3 uA at ff_hot | 0.50 | 0.35 | 0.74 | startup | sch |
 | power at 10 kS/s | 12 uW | POWER | | | power | sch + ext |
 | sndr, sndr_stretch, model_agreement | 45 dB, 47 dB, 1 LSB | not built | | | model | |
-| logic_bench, logic_reset, flow and slack rows | | not built | | | logic, reset, flow | |
+| flow_violations, routing, DRC and antenna violations of the routed logic | 0 | 0 | | | flow | layout |
+| setup_slack_slow, hold_slack_slow, ss cells at -40 C and 1.6 V with maximum RC, 5% derate | at least 0 ns | 195.57, 0.599 ns | | | flow | layout |
+| setup_slack_fast, hold_slack_fast, ff cells at -40 C and 1.95 V with minimum RC, 5% derate | at least 0 ns | 198.77, 0.109 ns | | | flow | layout |
+| logic_bench, logic_reset | | not built | | | logic, reset | |
 
 The figures come from `signoff sim signoff/sar_adc.toml BENCH --corner tt,ss_cold,ff_hot` runs of
 the current design (`--samples 20`, the rows' own count, for the mismatch rows), and the core's
@@ -68,6 +71,11 @@ cap low: the drawn core puts about 59 fF on TOP besides the array (the top-plate
 tree, doc/layout.md), and the joined preamp input about 10 fF more. The end inputs still read 1
 and 254 at ff_hot, one code from the clipping that fails a conversion run. This budget miss is a
 row of the pending list.
+
+The flow rows come from the routed logic with its extracted wiring ("layout"). They are judged
+once, under the typical corner of the configuration, because the bench sets its own slow and fast
+corners (Logic layout, below). Their figures come from `signoff sim signoff/sar_adc.toml flow
+--corner tt` with `NUM_CORES=2`.
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed
 with their reasons in `signoff/pending`, which CI prints.
@@ -89,8 +97,9 @@ pytest tests and the whole sign-off, and prints the pending list):
 ```
 
 Its test command is `make ci`. The build needs ngspice, Icarus Verilog, Yosys, Magic, Netgen,
-KLayout and the sky130A PDK under `$PDK_ROOT`, and Python packages from `requirements.txt`, which
-the Makefile installs into `build/venv`. `make core` draws the core into
+KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under
+`$PDK_ROOT`, and Python packages from `requirements.txt`, which the Makefile installs into
+`build/venv`. `make core` draws the core into
 `build/core/sar_core.gds` with the Magic script `layout/sar_core.tcl`.
 
 The sign-off is made by `signoff`, a tool this project needs and does not contain. It signs two
@@ -160,6 +169,68 @@ finds the highest TRIM at which DEC is still 1. In production each step takes th
 15 decisions, because comparator noise is comparable to a trim step. ngspice devices are silent
 in transient, so the benches take one decision a step. The procedure is `sarbench/trim.py`.
 
+## Logic layout
+
+The SAR logic is placed and routed by the stock OpenROAD flow scripts (ORFS) for sky130hd, from
+the RTL through the flow's own Yosys synthesis to a routed, filled GDS. The design files are
+`flow/config.mk` and the constraints `flow/sar_logic.sdc`. The block holds about 120 cells besides
+taps and fillers, 22 of them flip-flops, on a die of 61 by 61 um. Note that its netlist differs
+from the one that `logic/synth.tcl` writes for the SPICE benches, because ORFS synthesises and
+buffers the RTL itself.
+
+The command bench `flow` (`sarbench/flow.py`) runs `make finish` and `make drc` of ORFS in the
+run's folder (`$SIGNOFF_DIR` under signoff, `build/flow` otherwise), so nothing is written into the
+sources. It then times the final database with OpenROAD, one corner per session as sign-off does,
+on parasitics extracted afresh with the kit's OpenRCX rules (`flow/timing.tcl`). A run takes about
+a minute on two cores. `NUM_CORES` sets the threads, and all cores are used when it is unset:
+
+```
+NUM_CORES=2 make flow
+```
+
+The flow repairs both corners in one session (CORNERS = slow fast) with a hold margin of 0.1 ns.
+At 1.6 V the ss cells are slower at -40 C than at 100 C on this block, so the slow corner is the
+cold one.
+
+| corner | Liberty | RC rules |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | rules.openrcx.sky130A.max.calibre |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | rules.openrcx.sky130A.min.calibre |
+
+The constraints describe the block's real neighbours. CLK has a period of 1000 ns with 0.1 ns of
+uncertainty, and the SDC sets a 5% derate on cells and nets, early and late, which the flow
+repairs against as well. Edges are given as the Liberty's 20 to 80% slews, so a linear 5 ns ramp
+is 3 ns.
+
+| ports | timing | edge or load |
+|---|---|---|
+| CLK | 1 MHz, from a source behind 50 Ohm | 1.2 ns |
+| RST_N, START, TEST, TCODE[7:0] | from the tester, changing 0 to 50 ns after CLK falls | 3 ns |
+| DEC | from the latch, changing 1 to 300 ns after CLK falls | 1 ns |
+| SAMPLE, CMPCLK, BP_N[8:0] | settled 300 ns before CLK falls, no hold requirement | 20 fF |
+| D[7:0], DONE | settled 100 ns before the next rising CLK edge, hold 0 ns | 50 fF |
+
+CMPCLK is CLK gated by idle, and only its enable is timed. OpenSTA infers no gating check on the
+NOR, because no register takes CMPCLK, so the glitch-free gating rests on the RTL, which changes
+idle only while CLK is high.
+
+The bench prints five figures:
+
+| figure | meaning |
+|---|---|
+| violations | routing DRC (`5_route_drc.rpt`), violating antenna nets (`drt_antennas.log`), placement violations after filling, and KLayout DRC items (`6_drc.lyrdb`) |
+| setup_slack_slow_ns, hold_slack_slow_ns | worst setup (and recovery) and hold (and removal) slack at the slow corner |
+| setup_slack_fast_ns, hold_slack_fast_ns | the same at the fast corner |
+
+Each report must exist and parse, and the routing and antenna reports must agree with the counts
+in the stage's metrics. A failed or timed-out flow, an unread report or a driver without
+parasitics fails the bench.
+
+The flow's `make lvs` is left out because it fails as installed, where KLayout cannot read a
+device value in the platform's CDL. The tester's 3 ns edges also exceed the Liberty's 1.5 ns limit
+at the 11 input buffers, which the flow's final report lists as max-slew violations. They are the
+interface's own edges, not a layout error, and they are not counted.
+
 ## Layout of the repository
 
 | path | contents |
@@ -168,9 +239,10 @@ in transient, so the benches take one decision a step. The procedure is `sarbenc
 | layout/ | Magic script that draws sar_core from the PDK's device generators |
 | rtl/ | SAR logic in SystemVerilog |
 | logic/ | Yosys synthesis to sky130_fd_sc_hd and the SPICE netlist writer |
+| flow/ | OpenROAD flow configuration of the logic, its constraints and the timing script of the flow bench |
 | scripts/ | generators of the DAC netlist, the threshold ladder and the bench time-step guards |
 | benches/ | ngspice decks, the d_cosim wrapper of the logic, and block characterisation outside CI |
-| sarbench/ | measurement and trim procedures of the command benches, in Python |
+| sarbench/ | measurement and trim procedures of the command benches and the flow bench, in Python |
 | signoff/ | sign-off configuration, the limits of the specification, and the pending list |
 | tests/ | pytest tests, the logic testbench, and planted faults |
 | doc/ | design review table, design notes and characterisation records |
