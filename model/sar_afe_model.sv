@@ -117,23 +117,22 @@ module sar_afe_model (
                     $display("model: unreadable line in %s", path);
                     $fatal(1);
                 end
-                case (name)
-                    "vref":       vref = value;
-                    "weight":     weight[index] = value;
-                    "offset":     offset = value;
-                    "trim_step":  trim_step = value;
-                    "noise_rms":  noise_rms = value;
-                    "seed":       seed = int'(value);
-                    "levels":     levels = int'(value);
-                    "level":      level[index] = value;
-                    "pedestal":   pedestal[index] = value;
-                    "droop_rate": droop_rate[index] = value;
-                    "tau":        tau[index] = value;
-                    default: begin
-                        $display("model: unknown parameter %s in %s", name, path);
-                        $fatal(1);
-                    end
-                endcase
+                // Icarus cannot take a case statement on a string here
+                if (name == "vref") vref = value;
+                else if (name == "weight") weight[index] = value;
+                else if (name == "offset") offset = value;
+                else if (name == "trim_step") trim_step = value;
+                else if (name == "noise_rms") noise_rms = value;
+                else if (name == "seed") seed = int'(value);
+                else if (name == "levels") levels = int'(value);
+                else if (name == "level") level[index] = value;
+                else if (name == "pedestal") pedestal[index] = value;
+                else if (name == "droop_rate") droop_rate[index] = value;
+                else if (name == "tau") tau[index] = value;
+                else begin
+                    $display("model: unknown parameter %s in %s", name, path);
+                    $fatal(1);
+                end
             end
             $fclose(file);
         end

@@ -124,6 +124,9 @@ ERROR = re.compile(
 def check_log(text, where):
     """An error line of ngspice voids the run; a failed measure prints 'failed'."""
     for line in text.splitlines():
+        # ngspice echoes the deck's title, which may name an error figure
+        if line.lstrip().startswith(("Circuit:", "Reset re-loads circuit")):
+            continue
         if ERROR.search(line):
             raise SimulationError(f"{where}: {line.strip()}")
 

@@ -1,0 +1,180 @@
+"""Model bench: block simulations at the corner, the real-number model with the RTL, and the
+same eight inputs converted on transistors.
+
+Every parameter of the model comes from a simulation made here, at the corner that signoff
+hands over. The comparator noise is an estimate from .noise, since ngspice devices are silent
+in transient, and every output that depends on it says so.
+"""
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from sarbench.adc import RTL_VIEW, deck_at
+from sarbench.measure import LSB, TEST_CODES, MeasurementError, code_centred_inputs
+from sarbench.offset import TestMode, trip
+from sarbench.spectrum import coherent_cycles, dnl_inl, enob, read_record, sndr_db, write_record
+from sarbench.spice import ROOT, Corner, SimulationError, Simulator
+from sarbench.trim import TRIM_MID
+
+SOURCES = [ROOT / "model" / "model_bench.sv", ROOT / "model" / "sar_afe_model.sv", ROOT / "rtl" / "sar_logic.sv"]
+
+SAMPLE_RATE = 10e3
+TONE = 1e3
+POINTS = 4096
+LEVEL_DBFS = -1.0
+SEED = 20261225
+
+# the hold bench reads TOP 0.9 us after the hold and again 7.8 us after it
+PEDESTAL_READ = 0.9e-6
+ERROR_READ = 7.8e-6
+# the test-mode decision of the offset search comes 0.5 us after its hold
+DECISION_AFTER_HOLD = 0.5e-6
+
+
+def block_parameters(corner, runs):
+    """Group weights, pedestal, droop, track and comparator, each from its own simulation."""
+    header, cells = corner.header, corner.netlist
+
+    weights = runs.run(deck_at("model_weights.sp", header, cells), [f"weight_{k}" for k in range(8)])
+    taus = runs.run(deck_at("model_tau.sp", header, cells), [f"tau_{k}" for k in TEST_CODES])
+    names = [f"pedestal_mv_{k}" for k in TEST_CODES] + [f"error_mv_{k}" for k in TEST_CODES]
+    hold = runs.run(deck_at("hold.sp", header, cells), names)
+    noise = runs.run(deck_at("comparator_noise.sp", header, cells), ["total_uv"])
+
+    levels = np.array(code_centred_inputs())
+    pedestal_read = np.array([hold[f"pedestal_mv_{k}"] for k in TEST_CODES]) * 1e-3
+    error = np.array([hold[f"error_mv_{k}"] for k in TEST_CODES]) * 1e-3
+    droop_rate = -(error - pedestal_read) / (ERROR_READ - PEDESTAL_READ)
+    pedestal = pedestal_read + droop_rate * PEDESTAL_READ
+
+    # The trip input of the whole decision path at mid-scale trim carries the pedestal and the
+    # droop at mid-scale, which the model adds on its own, so they are taken out here.
+    centre = corner.vref / 2
+    with TestMode(corner, "offset", header) as tester:
+        trip_offset = trip(tester, TRIM_MID, centre, window=10e-3) - centre
+    offset = (
+        trip_offset
+        + np.interp(centre, levels, pedestal)
+        - np.interp(centre, levels, droop_rate) * DECISION_AFTER_HOLD
+    )
+
+    return {
+        "vref": corner.vref,
+        "weight": [weights[f"weight_{k}"] for k in range(8)],
+        "offset": offset,
+        "trip_offset": trip_offset,
+        "noise_rms": noise["total_uv"] * 1e-6,
+        "level": levels,
+        "pedestal": pedestal,
+        "droop_rate": droop_rate,
+        "tau": np.array([taus[f"tau_{k}"] for k in TEST_CODES]),
+    }
+
+
+def write_parameters(path, parameters):
+    lines = [f"vref 0 {parameters['vref']:.9e}", f"offset 0 {parameters['offset']:.9e}",
+             f"noise_rms 0 {parameters['noise_rms']:.9e}", f"seed 0 {SEED}",
+             f"levels 0 {len(parameters['level'])}"]
+    lines += [f"weight {k} {value:.9e}" for k, value in enumerate(parameters["weight"])]
+    for name in ("level", "pedestal", "droop_rate", "tau"):
+        lines += [f"{name} {k} {value:.9e}" for k, value in enumerate(parameters[name])]
+    path.write_text("\n".join(lines) + "\n")
+
+
+class Model:
+    """The model bench compiled once, run in one mode at a time."""
+
+    def __init__(self, folder, parameters):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.parameters = self.folder / "parameters.txt"
+        write_parameters(self.parameters, parameters)
+        self.binary = self.folder / "model.vvp"
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise SimulationError(f"{tool} is not installed")
+        command = ["iverilog", "-g2012", "-o", str(self.binary)] + [str(source) for source in SOURCES]
+        self._call(command, "compile")
+
+    def _call(self, command, name):
+        result = subprocess.run(command, cwd=self.folder, capture_output=True, text=True, timeout=600)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+            raise SimulationError(f"model {name} failed:\n{result.stdout}{result.stderr}")
+
+    def run(self, mode, *arguments):
+        output = self.folder / f"{mode}.txt"
+        command = ["vvp", "-n", str(self.binary), f"+model={self.parameters}", f"+mode={mode}",
+                   f"+out={output}"] + [f"+{argument}" for argument in arguments]
+        self._call(command, mode)
+        return output
+
+
+def read_codes(path, count):
+    rows = np.loadtxt(path, ndmin=2)
+    if rows.shape[0] != count:
+        raise MeasurementError(f"{path.name} holds {rows.shape[0]} rows, not {count}")
+    return rows
+
+
+def main():
+    try:
+        corner = Corner()
+        runs = Simulator(corner.folder / "runs")
+        parameters = block_parameters(corner, runs)
+
+        names = [f"code_{k}" for k in TEST_CODES]
+        deck = deck_at("convert_tt.sp", corner.header, corner.netlist, views=RTL_VIEW, trim=TRIM_MID)
+        converted = runs.run(deck, names)
+        transistor = np.array([converted[name] for name in names])
+
+        model = Model(corner.folder / "model", parameters)
+        rows = read_codes(model.run("codes"), len(TEST_CODES))
+        if list(rows[:, 0]) != list(TEST_CODES):
+            raise MeasurementError("the model converted other inputs than the eight of the rows")
+        modelled = rows[:, 1]
+
+        cycles = coherent_cycles(TONE, SAMPLE_RATE, POINTS)
+        amplitude = LSB * 256 / 2 * 10 ** (LEVEL_DBFS / 20)
+        codes = read_codes(model.run("sine", f"points={POINTS}", f"cycles={cycles}",
+                                     f"amplitude={amplitude:.9e}"), POINTS)[:, 0]
+        sndr = sndr_db(codes.astype(int), cycles)
+
+        raw = read_codes(model.run("record"), 255)
+        record = corner.folder / "transitions.csv"
+        write_record(record, raw[:, 1], LSB)
+        linearity = dnl_inl(read_record(record), LSB)
+    except (SimulationError, MeasurementError, ValueError, OSError) as failure:
+        message = str(failure).replace("=", " is ")
+        print(f"model: {message}", file=sys.stderr)
+        return 1
+
+    print("note: comparator noise is an estimate from .noise, so sndr_db and enob are estimates too")
+    print(f"weight_sum_lsb = {sum(parameters['weight']) / LSB:.4f}")
+    for k, value in enumerate(parameters["weight"]):
+        print(f"weight_{k}_lsb = {value / LSB:.5f}")
+    print(f"trip_offset_mv = {parameters['trip_offset'] * 1e3:.4f}")
+    print(f"offset_mv = {parameters['offset'] * 1e3:.4f}")
+    print(f"noise_estimate_uv = {parameters['noise_rms'] * 1e6:.2f}")
+    print(f"pedestal_max_mv = {np.max(np.abs(parameters['pedestal'])) * 1e3:.4f}")
+    print(f"droop_max_mv_per_us = {np.max(np.abs(parameters['droop_rate'])) * 1e-3:.5f}")
+    print(f"tau_max_us = {np.max(parameters['tau']) * 1e6:.4f}")
+    for k, mine, theirs in zip(TEST_CODES, modelled, transistor):
+        print(f"model_code_{k} = {mine:.0f}")
+        print(f"transistor_code_{k} = {theirs:.0f}")
+    print(f"agreement_lsb = {np.max(np.abs(modelled - transistor)):.0f}")
+    print(f"tone_cycles = {cycles}")
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"enob = {enob(sndr):.3f}")
+    print(f"dnl_max_lsb = {linearity.max_dnl_lsb:.4f}")
+    print(f"inl_max_lsb = {linearity.max_inl_lsb:.4f}")
+    print(f"missing_codes = {len(linearity.missing_codes)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

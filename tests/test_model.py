@@ -1,0 +1,88 @@
+"""The real-number model with the RTL in Icarus, on ideal and altered parameters."""
+
+import shutil
+
+import numpy as np
+import pytest
+
+from sarbench.measure import LSB, TEST_CODES, code_centred_inputs
+from sarbench.model import POINTS, Model, read_codes, write_parameters
+from sarbench.spectrum import sndr_db
+from sarbench.spice import SimulationError
+
+
+def ideal():
+    levels = np.array(code_centred_inputs())
+    return {
+        "vref": 1.2,
+        "weight": [LSB * 2**k for k in range(8)],
+        "offset": 0.0,
+        "noise_rms": 0.0,
+        "level": levels,
+        "pedestal": np.zeros(levels.size),
+        "droop_rate": np.zeros(levels.size),
+        "tau": np.full(levels.size, 60e-9),
+    }
+
+
+@pytest.fixture(autouse=True)
+def icarus():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog is not installed, so the model cannot run", pytrace=False)
+
+
+def test_ideal_model_reads_each_code_centre(tmp_path):
+    rows = read_codes(Model(tmp_path, ideal()).run("codes"), len(TEST_CODES))
+    assert list(rows[:, 0]) == list(TEST_CODES)
+    assert list(rows[:, 1]) == list(TEST_CODES)
+
+
+def test_offset_of_one_lsb_moves_every_code_down(tmp_path):
+    parameters = ideal()
+    parameters["offset"] = LSB
+    rows = read_codes(Model(tmp_path, parameters).run("codes"), len(TEST_CODES))
+    assert list(rows[:, 1]) == [code - 1 for code in TEST_CODES]
+
+
+def test_pedestal_table_is_applied_by_input(tmp_path):
+    parameters = ideal()
+    parameters["pedestal"] = np.where(parameters["level"] > 0.6, LSB, 0.0)
+    rows = read_codes(Model(tmp_path, parameters).run("codes"), len(TEST_CODES))
+    expected = [code + 1 if code > 128 else code for code in TEST_CODES]
+    assert list(rows[:, 1]) == expected
+
+
+def test_ideal_tone_at_minus_one_dbfs(tmp_path):
+    amplitude = LSB * 128 * 10 ** (-1 / 20)
+    path = Model(tmp_path, ideal()).run("sine", f"points={POINTS}", "cycles=409", f"amplitude={amplitude:.9e}")
+    codes = read_codes(path, POINTS)[:, 0].astype(int)
+    assert sndr_db(codes, 409) == pytest.approx(48.92, abs=0.3)
+
+
+def test_swapped_groups_spoil_the_tone(tmp_path):
+    parameters = ideal()
+    parameters["weight"][4], parameters["weight"][5] = parameters["weight"][5], parameters["weight"][4]
+    amplitude = LSB * 128 * 10 ** (-1 / 20)
+    path = Model(tmp_path, parameters).run("sine", f"points={POINTS}", "cycles=409", f"amplitude={amplitude:.9e}")
+    codes = read_codes(path, POINTS)[:, 0].astype(int)
+    assert sndr_db(codes, 409) < 40
+
+
+def test_record_of_the_ideal_model(tmp_path):
+    rows = read_codes(Model(tmp_path, ideal()).run("record"), 255)
+    assert np.allclose(rows[:, 1], np.arange(1, 256) * LSB, atol=LSB / 100)
+
+
+def test_unknown_parameter_fails(tmp_path):
+    model = Model(tmp_path, ideal())
+    model.parameters.write_text(model.parameters.read_text() + "gain 0 2.0\n")
+    with pytest.raises(SimulationError):
+        model.run("codes")
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "parameters.txt"
+    write_parameters(path, ideal())
+    names = [line.split()[0] for line in path.read_text().splitlines()]
+    assert names.count("weight") == 8
+    assert names.count("tau") == names.count("level") == 8
