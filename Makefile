@@ -10,7 +10,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all venv cosim guard cdac threshold core core-png test signoff ci convert flow sampler-sweep crossings clean
+.PHONY: all venv cosim guard cdac threshold core core-png test signoff ci convert flow sampler-sweep crossings datasheet-plots clean
 
 all: venv logic cosim guard cdac threshold core
 
@@ -115,6 +115,11 @@ crossings: all
 	status=$$?; \
 	$(PYTHON) -m sarbench.crossings build/crossings/run/spec build/crossings/table.md || status=1; \
 	exit $$status
+
+# Datasheet plots from the model records of the last signoff run, outside CI
+MODEL_SPEC ?= build/signoff/sar_adc/spec
+datasheet-plots: venv
+	$(PYTHON) scripts/datasheet_plots.py $(MODEL_SPEC) doc
 
 clean:
 	rm -rf build

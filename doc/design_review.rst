@@ -37,7 +37,9 @@ core's capacitance-only extraction, unless a row says otherwise.
        in reserve.
      - ``make sampler-sweep`` (gate resistance over 0 to 1.2 V at ss_cold, hold leakage at
        ff_hot), recorded in "Sampler resistance and hold leakage": at most 25 kOhm and a
-       0.163 us time constant at ss_cold, at most 23 pA at ff_hot; the held_error row.
+       0.163 us time constant at ss_cold, at most 23 pA at ff_hot; the held_error row. The
+       model bench takes the tracking time constant at the eight inputs (at most 0.075, 0.168
+       and 0.059 us at tt, ss_cold and ff_hot) and the sndr row holds (48.86 to 49.15 dB).
    * - DR3
      - serious
      - A trim search on single decisions at VIN = VREF/2 truncates, so the residual offset can
@@ -131,7 +133,7 @@ core's capacitance-only extraction, unless a row says otherwise.
        the hold, so every conversion starts and ends with the gate at VTH and its charge
        cancels. The pair stays at 4 um2.
      - The comparator record, charge drawn from TOP against V(TOP); the conversion rows at
-       every corner (0.56, 0.56 and 0.42 LSB); the model's agreement comes with the model.
+       every corner (0.56, 0.56 and 0.42 LSB); model_agreement, 1 LSB at every corner.
    * - AR2
      - serious
      - The drift budget of a larger pair with two gain stages came to a sigma of 0.66 to

@@ -53,7 +53,8 @@ benches. The mismatch rows take 20 samples at each corner shown.
 | bias_startup | 50 us | 11.45 | 12.79 | 10.25 | startup | sch |
 | bias current, all of sar_bias | 0.8 uA at tt, 1.3 uA at ff_hot | 0.50 | 0.35 | 0.74 | startup | sch |
 | power at 10 kS/s | 12 uW | POWER | | | power | sch + ext |
-| sndr, sndr_stretch, model_agreement | 45 dB, 47 dB, 1 LSB | not built | | | model | |
+| sndr, 998.5 Hz at -1 dBFS (estimate, comparator noise from .noise) | 45 dB, stretch 47 dB | 49.15 | 48.86 | 48.87 | model | model |
+| model_agreement, model codes against transistor codes | 1 LSB | 1 | 1 | 1 | model | model, sch + ext |
 | logic_bench, failed checks of the logic bench | 0 | 0 | | | logic | RTL + model |
 | logic_reset, output bits unknown after reset | 0 | 0 | | | reset | mapped netlist |
 | flow_violations, routing, DRC and antenna violations of the routed logic | 0 | 0 | | | flow | layout |
@@ -165,6 +166,7 @@ because DONE is high whenever the converter is idle. This holds during and after
 a test-mode hold.
 
 Reset returns the converter to tracking with the bottom plates at mid-code, DONE high and D at 0.
+A START that is high when reset is released starts a conversion once it has been synchronised.
 
 ## Test mode
 
@@ -173,7 +175,7 @@ the DAC follows TCODE, registered at every rising CLK edge. The comparator decid
 and DEC carries the decision. DONE is low during the hold and rises when it ends, three CLK edges
 after START falls. D keeps the result of the last normal conversion.
 
-The top plate sits at VIN - a (TCODE LSB - VREF/2), with a near 0.985. A code that takes this
+The top plate sits at VIN - a (TCODE LSB - VREF/2), with a near 0.98. A code that takes this
 outside 0 to 1.2 V forward-biases the junctions on the top plate and spoils the held charge.
 After such a code, the decisions of the same hold are not valid, and a new START is needed
 before further decisions are used. For example, with VIN = 0.02 V, code 255 would put the top
@@ -190,6 +192,39 @@ in transient, so the benches take one decision a step. The procedure is `sarbenc
 A search that ends at code 0 or 63 cannot be told from an offset beyond the trim's reach, so the
 procedure reports both ends as out of range and the trim fails. The codes it returns lie in 1 to
 62.
+
+## Model
+
+`model/sar_afe_model.sv` is a real-number model of the analog top, sar_afe, which runs with the
+RTL of sar_logic in Icarus. While SAMPLE is high the top plate follows the input with the lag of
+the tracking time constant, V_held = VIN - tau(VIN) dVIN/dt. At the hold it takes the sampler's
+pedestal and then droops, and each group of the DAC moves it by its own weight, which carries the
+top-plate parasitics:
+
+    V(TOP) = V_held + pedestal(V_held) - droop(V_held) t - sum_k w_k (b_k - b_k at the hold)
+
+The comparator decides at every rising CMPCLK whether V(TOP) is above VREF/2 + (TRIM - 32) 0.8 mV
+plus its offset and a seeded normal draw of its noise.
+
+The command bench `model` (`sarbench/model.py`) makes every parameter at the corner that signoff
+hands it, from the kit's devices and the drawn core's extraction: the group weights from a test-mode
+hold that switches one group at a time (`benches/model_weights.sp`), the tracking time constant at
+the eight inputs (`benches/model_tau.sp`), pedestal and droop from the hold bench, the offset of
+the whole decision path at mid-scale trim from a bisection on single test-mode decisions, and the
+comparator noise from `.noise` (`benches/comparator_noise.sp`), which is an estimate. It then
+converts the eight inputs of the conversion rows on transistors, with the logic as RTL, and with
+the model, and prints the largest difference as `agreement_lsb`. The model converts a 998.5 Hz
+tone (409 cycles in 4096 points, coherent at 10 kS/s) at -1 dBFS with a fixed seed for the SNDR,
+and finds all 255 transitions by bisection with its noise off. The record goes to
+`transitions.csv` in the run's folder, and the DNL, INL and missing codes are printed. A run takes
+about 5 minutes a corner, most of it the transistor conversions.
+
+```
+signoff sim signoff/sar_adc.toml model --corner tt
+make datasheet-plots
+```
+
+The second command draws the datasheet's plots from the model records of the last `signoff run`.
 
 ## Logic layout
 
@@ -261,13 +296,14 @@ interface's own edges, not a layout error, and they are not counted.
 | layout/ | Magic script that draws sar_core from the PDK's device generators |
 | rtl/ | SAR logic in SystemVerilog |
 | logic/ | Yosys synthesis to sky130_fd_sc_hd and the SPICE netlist writer |
+| model/ | real-number model of the analog top and its Icarus bench |
 | flow/ | OpenROAD flow configuration of the logic, its constraints and the timing script of the flow bench |
-| scripts/ | generators of the DAC netlist, the threshold ladder and the bench time-step guards |
+| scripts/ | generators of the DAC netlist, the threshold ladder and the bench time-step guards, and the datasheet plots |
 | benches/ | ngspice decks, the Icarus benches and d_cosim wrapper of the logic, and block characterisation outside CI |
 | sarbench/ | measurement and trim procedures of the command benches, the runner of the logic benches and the flow bench, in Python |
 | signoff/ | sign-off configuration, the limits of the specification, and the pending list |
 | tests/ | pytest tests and planted faults |
-| doc/ | design review table, design notes and characterisation records |
+| doc/ | datasheet, design review table, design notes and characterisation records |
 
 `spice/sar_cdac.spice` and `spice/sar_threshold.spice` are generated by `scripts/gen_cdac.py` and
 `scripts/gen_threshold.py`, and `make` checks that the committed files equal what the scripts
