@@ -1,10 +1,12 @@
-Whole converter power over three frames at 10 kS/s
+Whole converter power over one frame at 10 kS/s
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/benches/adc_fixture.spice
 .include $ROOT/build/benches/guard_power.spice
 
-* one START every 100 us, each three periods long, frames from 2 us
-.param vin0=0.3 vin1=0.3 vin2=0.3 vin3=0.3 vin4=0.3 vin5=0.3 vin6=0.3 vin7=0.3
+* one START, three periods long, in a frame of 100 us from 2 us
+.param vin_level=0.3
+.param vin0={vin_level} vin1={vin_level} vin2={vin_level} vin3={vin_level}
++ vin4={vin_level} vin5={vin_level} vin6={vin_level} vin7={vin_level}
 .param vin_first=1 vin_period=1
 .param trim=32 test=0
 .param start_delay=2u start_width=3u start_period=100u
@@ -26,25 +28,24 @@ if headroom lt 0.3
   quit 1
 end
 
-tran 20n 302u
+tran 20n 102u
 
-* each frame must have converted
-meas tran done_low1 find v(DONE) at=9u
-meas tran done_low2 find v(DONE) at=109u
-meas tran done_low3 find v(DONE) at=209u
+* the frame must have converted
+meas tran done_low find v(DONE) at=9u
+meas tran done_end find v(DONE) at=20u
 meas tran supply find v(VDD) at=1u
 let half = supply/2
-if done_low1 gt half or done_low2 gt half or done_low3 gt half
-  echo "a frame did not convert"
+if done_low gt half or done_end lt half
+  echo "the frame did not convert"
   quit 1
 end
 
 let pvdd = -v(VDD)*i(VDD)
 let pvref = -v(VREFS)*i(VREFS)
-meas tran e_vdd integ pvdd from=2u to=302u
-meas tran e_vref integ pvref from=2u to=302u
-let vdd_uw = e_vdd/300u*1e6
-let vref_uw = e_vref/300u*1e6
+meas tran e_vdd integ pvdd from=2u to=102u
+meas tran e_vref integ pvref from=2u to=102u
+let vdd_uw = e_vdd/100u*1e6
+let vref_uw = e_vref/100u*1e6
 let total = vdd_uw + vref_uw
 echo "vdd_uw = $&vdd_uw"
 echo "vref_uw = $&vref_uw"

@@ -1,8 +1,11 @@
 """The product top in its bench decks, run at a corner that signoff hands over."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
-from sarbench.spice import ROOT, SimulationError
+from sarbench.measure import LSB
+from sarbench.spice import ROOT, SimulationError, Simulator
 
 INCLUDE = re.compile(r"(?m)^\.include\s+\$ROOT/(\S+)\s*$")
 
@@ -47,3 +50,36 @@ def deck_at(name, header, cells, views=None, **values):
         text = text.replace(old, new)
     title, _, body = text.partition("\n")
     return "\n".join([title, header, cells, set_params(inline(body), **values)])
+
+
+# The eight inputs of the conversion rows go through convert_tt.sp in runs of two frames, side
+# by side, because one run of all eight takes over 20 minutes with the logic as transistors.
+FRAME_US = 16
+PAIRS = ((4, 39), (74, 110), (145, 181), (216, 251))
+
+
+def pair_deck(header, cells, pair, views=None, **values):
+    """convert_tt.sp cut to two frames that convert the inputs centred on the codes of pair."""
+    first, second = pair
+    frames = {
+        "foreach k 4 39 74 110 145 181 216 251": f"foreach k {first} {second}",
+        f"tran 20n {8 * FRAME_US}u": f"tran 20n {2 * FRAME_US}u",
+    }
+    inputs = {"vin0": (first + 0.5) * LSB, "vin1": (second + 0.5) * LSB}
+    return deck_at("convert_tt.sp", header, cells, views={**(views or {}), **frames}, **inputs, **values)
+
+
+def convert_eight(header, cells, folder, views=None, **values):
+    """Codes of the eight inputs and the smallest a, from four runs of two frames side by side."""
+    names = [[f"code_{k}" for k in pair] + ["a"] for pair in PAIRS]
+
+    def convert_pair(index):
+        simulator = Simulator(Path(folder) / f"pair{index}", timeout=1800)
+        return simulator.run(pair_deck(header, cells, PAIRS[index], views, **values), names[index])
+
+    with ThreadPoolExecutor(len(PAIRS)) as pool:
+        results = list(pool.map(convert_pair, range(len(PAIRS))))
+    codes = {}
+    for result in results:
+        codes.update({name: value for name, value in result.items() if name.startswith("code_")})
+    return codes, min(result["a"] for result in results)

@@ -9,18 +9,23 @@ in transient, and every output that depends on it says so.
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from sarbench.adc import RTL_VIEW, deck_at
+from sarbench.adc import RTL_VIEW, convert_eight, deck_at
 from sarbench.measure import LSB, TEST_CODES, MeasurementError, code_centred_inputs
 from sarbench.offset import TestMode, trip
 from sarbench.spectrum import coherent_cycles, dnl_inl, enob, read_record, sndr_db, write_record
 from sarbench.spice import ROOT, Corner, SimulationError, Simulator
 from sarbench.trim import TRIM_MID
 
-SOURCES = [ROOT / "model" / "model_bench.sv", ROOT / "model" / "sar_afe_model.sv", ROOT / "rtl" / "sar_logic.sv"]
+SOURCES = [
+    ROOT / "model" / "model_bench.sv",
+    ROOT / "model" / "sar_afe_model.sv",
+    ROOT / "rtl" / "sar_logic.sv",
+]
 
 SAMPLE_RATE = 10e3
 TONE = 1e3
@@ -35,15 +40,34 @@ ERROR_READ = 7.8e-6
 DECISION_AFTER_HOLD = 0.5e-6
 
 
-def block_parameters(corner, runs):
-    """Group weights, pedestal, droop, track and comparator, each from its own simulation."""
-    header, cells = corner.header, corner.netlist
+def block_parameters(corner):
+    """Group weights, pedestal, droop, track and comparator, each from its own simulation.
 
-    weights = runs.run(deck_at("model_weights.sp", header, cells), [f"weight_{k}" for k in range(8)])
-    taus = runs.run(deck_at("model_tau.sp", header, cells), [f"tau_{k}" for k in TEST_CODES])
-    names = [f"pedestal_mv_{k}" for k in TEST_CODES] + [f"error_mv_{k}" for k in TEST_CODES]
-    hold = runs.run(deck_at("hold.sp", header, cells), names)
-    noise = runs.run(deck_at("comparator_noise.sp", header, cells), ["total_uv"])
+    The block simulations run side by side, one ngspice thread each in a folder of its own.
+    """
+    header, cells = corner.header, corner.netlist
+    centre = corner.vref / 2
+    decks = {
+        "weights": ("model_weights.sp", [f"weight_{k}" for k in range(8)]),
+        "tau": ("model_tau.sp", [f"tau_{k}" for k in TEST_CODES]),
+        "hold": ("hold.sp", [f"{name}_mv_{k}" for name in ("pedestal", "error") for k in TEST_CODES]),
+        "noise": ("comparator_noise.sp", ["total_uv"]),
+    }
+
+    def simulate(name):
+        deck, names = decks[name]
+        return Simulator(corner.folder / "blocks" / name).run(deck_at(deck, header, cells), names)
+
+    # The trip input of the whole decision path at mid-scale trim
+    def offset():
+        with TestMode(corner, "offset", header) as tester:
+            return trip(tester, TRIM_MID, centre, window=10e-3) - centre
+
+    with ThreadPoolExecutor(len(decks) + 1) as pool:
+        futures = {name: pool.submit(simulate, name) for name in decks}
+        trip_offset = pool.submit(offset)
+        weights, taus, hold, noise = (futures[name].result() for name in decks)
+        trip_offset = trip_offset.result()
 
     levels = np.array(code_centred_inputs())
     pedestal_read = np.array([hold[f"pedestal_mv_{k}"] for k in TEST_CODES]) * 1e-3
@@ -51,11 +75,8 @@ def block_parameters(corner, runs):
     droop_rate = -(error - pedestal_read) / (ERROR_READ - PEDESTAL_READ)
     pedestal = pedestal_read + droop_rate * PEDESTAL_READ
 
-    # The trip input of the whole decision path at mid-scale trim carries the pedestal and the
-    # droop at mid-scale, which the model adds on its own, so they are taken out here.
-    centre = corner.vref / 2
-    with TestMode(corner, "offset", header) as tester:
-        trip_offset = trip(tester, TRIM_MID, centre, window=10e-3) - centre
+    # The trip input carries the pedestal and the droop at mid-scale, which the model adds on
+    # its own, so they are taken out here.
     offset = (
         trip_offset
         + np.interp(centre, levels, pedestal)
@@ -124,13 +145,11 @@ def read_codes(path, count):
 def main():
     try:
         corner = Corner()
-        runs = Simulator(corner.folder / "runs")
-        parameters = block_parameters(corner, runs)
+        parameters = block_parameters(corner)
 
-        names = [f"code_{k}" for k in TEST_CODES]
-        deck = deck_at("convert_tt.sp", corner.header, corner.netlist, views=RTL_VIEW, trim=TRIM_MID)
-        converted = runs.run(deck, names)
-        transistor = np.array([converted[name] for name in names])
+        converted, _ = convert_eight(corner.header, corner.netlist, corner.folder / "conversions",
+                                     views=RTL_VIEW, trim=TRIM_MID)
+        transistor = np.array([converted[f"code_{k}"] for k in TEST_CODES])
 
         model = Model(corner.folder / "model", parameters)
         rows = read_codes(model.run("codes"), len(TEST_CODES))

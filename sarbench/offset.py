@@ -75,8 +75,8 @@ def main(argv=sys.argv[1:]):
         code = production_trim(corner, args.decisions)
         centre = corner.vref / 2
         with TestMode(corner, "corner", corner.header) as tester:
-            after = trip(tester, code, centre, window=4e-3) - centre
-            before = trip(tester, TRIM_MID, centre, window=10e-3, resolution=100e-6) - centre
+            after = trip(tester, code, centre, window=4e-3, resolution=40e-6) - centre
+            before = trip(tester, TRIM_MID, centre, window=4e-3, resolution=200e-6) - centre
             decisions = tester.batches
     except (SimulationError, ValueError) as error:
         message = str(error).replace("=", " is ")

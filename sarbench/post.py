@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from sarbench.measure import TEST_CODES, MeasurementError, dnl_at_carries, endpoint_corrected
+from sarbench.measure import MeasurementError, dnl_at_carries
 from sarbench.spice import SimulationError, read_figures
 
 DNL_CODES = (0, 31, 32, 63, 64, 127, 128, 255)
@@ -25,14 +25,6 @@ def run_log():
     return path.read_text()
 
 
-def convert(log):
-    names = [f"code_{k}" for k in TEST_CODES]
-    figures = read_figures(log, names)
-    codes = [figures[name] for name in names]
-    error, gain = endpoint_corrected(codes)
-    return {"max_error_lsb": error, "gain_error_pct": gain}
-
-
 def dnl(log):
     names = [f"top_{code}" for code in DNL_CODES]
     figures = read_figures(log, names)
@@ -44,9 +36,9 @@ def dnl(log):
 
 
 def main(argv=sys.argv[1:]):
-    steps = {"convert": convert, "dnl": dnl}
+    steps = {"dnl": dnl}
     if len(argv) != 1 or argv[0] not in steps:
-        print("usage: python -m sarbench.post convert|dnl", file=sys.stderr)
+        print("usage: python -m sarbench.post dnl", file=sys.stderr)
         return 2
     try:
         figures = steps[argv[0]](run_log())

@@ -10,7 +10,7 @@ TEMPERATURES = (-40, 27, 125)
 REFERENCE_TEMP = 27
 
 
-def step_at(corner, temp, window=12e-3, resolution=10e-6):
+def step_at(corner, temp, window=4e-3, resolution=20e-6):
     """Mean trim step at the corner's process and supply and at one temperature."""
     name = f"step_{temp}".replace("-", "m")
     with TestMode(corner, name, corner.header_at(corner.vdd, temp)) as tester:

@@ -1,6 +1,7 @@
 import pytest
 
-from sarbench.adc import RTL_VIEW, deck_at, inline, set_params
+from sarbench.adc import PAIRS, RTL_VIEW, deck_at, inline, pair_deck, set_params
+from sarbench.measure import TEST_CODES
 from sarbench.spice import ROOT, SimulationError
 
 
@@ -31,3 +32,15 @@ def test_deck_at_swaps_the_view():
 def test_deck_at_missing_view_fails():
     with pytest.raises(SimulationError):
         deck_at("hold.sp", "* header", "* cells", views=RTL_VIEW)
+
+
+def test_pair_deck_converts_two_inputs_in_two_frames():
+    deck = pair_deck("* header", "* cells", (145, 181), trim=32)
+    assert "foreach k 145 181\n" in deck
+    assert "tran 20n 32u\n" in deck
+    assert "tran 20n 128u" not in deck
+    assert ".param vin0=0.682031 vin1=0.850781 " in deck
+
+
+def test_pairs_cover_the_eight_inputs():
+    assert sorted(code for pair in PAIRS for code in pair) == sorted(TEST_CODES)

@@ -2,40 +2,11 @@ import pytest
 
 from sarbench import post
 from sarbench.spice import read_figures
-from sarbench.measure import TEST_CODES
 
 
 def write_log(tmp_path, monkeypatch, text):
     (tmp_path / "run.log").write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-
-
-def test_convert_figures(tmp_path, monkeypatch, capsys):
-    lines = [f"code_{k} = {k}" for k in TEST_CODES]
-    lines[2] = "code_74 = 75"
-    write_log(tmp_path, monkeypatch, "\n".join(lines) + "\n")
-    assert post.main(["convert"]) == 0
-    out = capsys.readouterr().out
-    assert "max_error_lsb = 1\n" in out
-    assert "gain_error_pct = 0\n" in out
-
-
-def test_convert_clipped_end_fails(tmp_path, monkeypatch, capsys):
-    lines = [f"code_{k} = {k}" for k in TEST_CODES]
-    lines[-1] = "code_251 = 255"
-    write_log(tmp_path, monkeypatch, "\n".join(lines) + "\n")
-    assert post.main(["convert"]) == 1
-    captured = capsys.readouterr()
-    assert "clipped" in captured.err
-    assert "=" not in captured.err + captured.out
-
-
-def test_convert_garbled_log_fails(tmp_path, monkeypatch, capsys):
-    lines = [f"code_{k} = {k}" for k in TEST_CODES]
-    lines[4] = "code_145 = "
-    write_log(tmp_path, monkeypatch, "\n".join(lines) + "\n")
-    assert post.main(["convert"]) == 1
-    assert "code_145" in capsys.readouterr().err
 
 
 def test_missing_log_fails(tmp_path, monkeypatch, capsys):

@@ -88,8 +88,9 @@ with their reasons in `signoff/pending`, which CI prints.
 
 ## Usage
 
-Convert the eight test inputs at the typical corner and print the codes (about 20 minutes, since
-the logic runs as transistors):
+Convert the eight test inputs at the typical corner and print the codes. The logic runs as
+transistors, so the bench splits the inputs into four runs of two frames side by side, which
+take about 8 minutes on an idle machine:
 
 ```
 make convert
