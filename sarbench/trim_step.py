@@ -1,6 +1,7 @@
 """Trim step and its drift: trip points at TRIM = 0 and 63 at -40, 27 and 125 C."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from sarbench.offset import NOMINAL_STEP, TestMode, trip
 from sarbench.spice import Corner, SimulationError
@@ -24,7 +25,9 @@ def step_at(corner, temp, window=4e-3, resolution=20e-6):
 def main():
     try:
         corner = Corner()
-        steps = {temp: step_at(corner, temp) for temp in TEMPERATURES}
+        # one ngspice session for each temperature, side by side
+        with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
+            steps = dict(zip(TEMPERATURES, pool.map(lambda temp: step_at(corner, temp), TEMPERATURES)))
     except (SimulationError, ValueError) as error:
         message = str(error).replace("=", " is ")
         print(f"trim_step: {message}", file=sys.stderr)

@@ -37,21 +37,21 @@ benches. The mismatch rows take 20 samples at each corner shown.
 
 | figure | limit | tt | ss_cold | ff_hot | bench | view |
 |---|---|---|---|---|---|---|
-| conversion_typical, code error after endpoint correction | 1 LSB | CONVTT | | | convert_tt | sch + ext |
-| conversion, after the production trim | 1 LSB | 0.56 | 0.56 | 0.42 | convert | sch + ext |
+| conversion_typical, code error after endpoint correction, logic as transistors | 1 LSB | 0.56 | | | convert_tt | sch + ext |
+| conversion, after the production trim | 1 LSB | 0.56 | 0.43 | 0.42 | convert | sch + ext |
 | gain error before endpoint correction (reported) | | 1.62% | 1.62% | 2.43% | convert | sch + ext |
 | end codes for inputs centred on codes 4 and 251 | | 2, 253 | 2, 253 | 1, 254 | convert | sch + ext |
 | factor a = C_dac / (C_dac + C_p), with the preamp joined | | 0.978 | 0.980 | 0.972 | convert | sch + ext |
-| held_error, pedestal and droop | 2 mV | 0.35 | 0.21 | 0.60 | hold | sch + ext |
-| offset after trim, worst of 20 mismatch samples | 0.5 LSB | 0.181 | 0.159 | 0.181 | trim | sch + ext |
-| offset before trim, 20 mismatch samples (reported) | | -0.13 to 0.17 LSB | -0.19 to 0.23 LSB | -0.23 to 0.15 LSB | trim | sch + ext |
-| trim_step, at -40, 27 and 125 C | 0.6 to 1.0 mV | 0.797 to 0.808 | 0.795 to 0.803 | 0.797 to 0.808 | trim_step | sch + ext |
-| trim_step_drift | 7% | 0.67% | 0.58% | 0.89% | trim_step | sch + ext |
+| held_error, pedestal and droop (mV) | 2 mV | 0.35 | 0.21 | 0.60 | hold | sch + ext |
+| offset after trim, worst of 20 mismatch samples | 0.5 LSB, stretch 0.25 LSB | 0.083 | 0.083 | 0.097 | trim | sch + ext |
+| offset before trim, 20 mismatch samples (reported) | | -0.25 to 0.04 LSB | -0.25 to 0.07 LSB | -0.28 to -0.01 LSB | trim | sch + ext |
+| trim_step, at -40, 27 and 125 C | 0.6 to 1.0 mV | 0.795 to 0.802 | 0.794 to 0.801 | 0.797 to 0.804 | trim_step | sch + ext |
+| trim_step_drift | 7% | 0.65% | 0.62% | 0.59% | trim_step | sch + ext |
 | dnl_carries | 0.5 LSB | 0.118 | 0.100 | 0.142 | dnl | sch + ext |
 | dnl_carries_mismatch, worst of 20 samples | 0.5 LSB | 0.158 | | | dnl | sch + ext |
 | dnl_carries of the core alone | 0.5 LSB | 0.118 | 0.100 | 0.142 | core dnl | ext |
-| bias_startup | 50 us | 11.45 | 12.79 | 10.25 | startup | sch |
-| bias current, all of sar_bias | 0.8 uA at tt, 1.3 uA at ff_hot | 0.50 | 0.35 | 0.74 | startup | sch |
+| bias_startup | 50 us | 10.15 | 12.40 | 10.03 | startup | sch |
+| bias current, all of sar_bias (uA) | budget at most 0.8 at tt, 1.3 at ff_hot | 0.50 | 0.35 | 0.74 | startup | sch |
 | power at 10 kS/s | 12 uW | POWER | | | power | sch + ext |
 | sndr, 998.5 Hz at -1 dBFS (estimate, comparator noise from .noise) | 45 dB, stretch 47 dB | 49.15 | 48.86 | 48.87 | model | model |
 | model_agreement, model codes against transistor codes | 1 LSB | 1 | 1 | 1 | model | model, sch + ext |
@@ -61,12 +61,14 @@ benches. The mismatch rows take 20 samples at each corner shown.
 | setup_slack_slow, hold_slack_slow, ss cells at -40 C and 1.6 V with maximum RC, 5% derate | at least 0 ns | 195.57, 0.599 ns | | | flow | layout |
 | setup_slack_fast, hold_slack_fast, ff cells at -40 C and 1.95 V with minimum RC, 5% derate | at least 0 ns | 198.77, 0.109 ns | | | flow | layout |
 
-The figures come from `signoff sim signoff/sar_adc.toml BENCH --corner tt,ss_cold,ff_hot` runs of
-the current design (`--samples 20`, the rows' own count, for the mismatch rows), and the core's
-from `signoff run signoff/sar_core.toml`, made on 2026-12-25. The conversion codes at tt are 2,
-37, 73, 110, 145, 182, 218 and 253 for the inputs centred on codes 4, 39, 74, 110, 145, 181, 216
-and 251, with the logic as RTL. The offset before trim is printed by the trim bench for every
-sample, with TRIM = 32 and the preamp's offset already stored.
+The figures come from the CI run of `.ci/run` on a clean clone made on 2026-12-25 (SIGNOFF PASS for
+both configurations), read from its `build/signoff/sar_adc/spec` and `build/signoff/sar_core/spec`
+folders. The conversion codes at tt are 2, 37, 73, 110, 145, 182, 218 and 253 for the inputs
+centred on codes 4, 39, 74, 110, 145, 181, 216 and 251, the same with the logic as transistors
+(convert_tt, TRIM = 32) and as RTL (convert, after the production trim). The offset before trim
+is printed by the trim bench for every sample, with TRIM = 32 and the preamp's offset already
+stored. The sndr figures are estimates, because the model's comparator noise comes from
+`.noise`. The datasheet (doc/datasheet.md) has the model's linearity and spectrum.
 
 The factor a is below the 0.98 that SAR ADC architecture, Sampling and conversion, asks for at
 cap low: the drawn core puts about 59 fF on TOP besides the array (the top-plate spines and feed
@@ -74,14 +76,12 @@ tree, doc/layout.md), and the joined preamp input about 10 fF more. The end inpu
 and 254 at ff_hot, one code from the clipping that fails a conversion run. This budget miss is a
 row of the pending list.
 
-The two logic rows have no process corner. They come from `signoff sim signoff/sar_adc.toml logic
---corner tt` and `... reset --corner tt`, Icarus runs of the RTL around the real-number model
-and of the mapped netlist with the kit's functional cell models.
+The two logic rows have no process corner. They are Icarus runs of the RTL around the
+real-number model and of the mapped netlist with the kit's functional cell models.
 
 The flow rows come from the routed logic with its extracted wiring ("layout"). They are judged
 once, under the typical corner of the configuration, because the bench sets its own slow and fast
-corners (Logic layout, below). Their figures come from `signoff sim signoff/sar_adc.toml flow
---corner tt` with `NUM_CORES=2`.
+corners (Logic layout, below).
 
 Rows that are not met yet, and the parts of the specification that are not built yet, are listed
 with their reasons in `signoff/pending`, which CI prints.
