@@ -86,14 +86,10 @@ test: venv logic cosim
 signoff: all
 	signoff run $(CONFIG)
 
-# What CI runs; the pending list is printed whatever the verdict. The core's configuration is
-# short and runs beside the converter's, with its output printed when it ends.
+# What CI runs; the pending list is printed whatever the verdict
 ci: all test
-	status=0; \
-	signoff run signoff/sar_core.toml > build/sar_core.signoff.log 2>&1 & core=$$!; \
+	status=0; signoff run signoff/sar_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
-	wait $$core || status=1; \
-	cat build/sar_core.signoff.log; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Convert the eight test inputs at typical and print the codes

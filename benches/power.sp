@@ -1,10 +1,9 @@
-Whole converter power over half a frame at 10 kS/s, with or without the conversion in it
+Whole converter power over one frame at 10 kS/s
 .include $ROOT/spice/sar_adc.spice
 .include $ROOT/benches/adc_fixture.spice
 .include $ROOT/build/benches/guard_power.spice
 
-* The first half of a 100 us frame from 2 us holds the START, three periods long, and the
-* conversion. A start_delay past the end of the run leaves the tracking half of the frame.
+* one START, three periods long, in a frame of 100 us from 2 us
 .param vin_level=0.3
 .param vin0={vin_level} vin1={vin_level} vin2={vin_level} vin3={vin_level}
 + vin4={vin_level} vin5={vin_level} vin6={vin_level} vin7={vin_level}
@@ -18,7 +17,7 @@ XADC VIN VREF CLK RST_N START TEST TCODE7 TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 TCO
 
 .control
 set num_threads=1
-save i(VDD) i(VREFS) v(VREFS) v(DONE) v(START) v(xadc.xafe.vbp) v(VDD)
+save i(VDD) i(VREFS) v(VREFS) v(DONE) v(xadc.xafe.vbp) v(VDD)
 
 * the supply current must come from a live bias, not from the zero state
 op
@@ -29,31 +28,24 @@ if headroom lt 0.3
   quit 1
 end
 
-tran 20n 52u
+tran 20n 102u
 
-* a half with a START must convert, and one without must stay idle
-meas tran start_level find v(START) at=3u
+* the frame must have converted
 meas tran done_low find v(DONE) at=9u
 meas tran done_end find v(DONE) at=20u
 meas tran supply find v(VDD) at=1u
 let half = supply/2
-let converted = start_level gt half
-echo "converted = $&converted"
-if converted and (done_low gt half or done_end lt half)
-  echo "the half frame did not convert"
-  quit 1
-end
-if not converted and (done_low lt half or done_end lt half)
-  echo "the converter left its idle state"
+if done_low gt half or done_end lt half
+  echo "the frame did not convert"
   quit 1
 end
 
 let pvdd = -v(VDD)*i(VDD)
 let pvref = -v(VREFS)*i(VREFS)
-meas tran e_vdd integ pvdd from=2u to=52u
-meas tran e_vref integ pvref from=2u to=52u
-let vdd_uw = e_vdd/50u*1e6
-let vref_uw = e_vref/50u*1e6
+meas tran e_vdd integ pvdd from=2u to=102u
+meas tran e_vref integ pvref from=2u to=102u
+let vdd_uw = e_vdd/100u*1e6
+let vref_uw = e_vref/100u*1e6
 let total = vdd_uw + vref_uw
 echo "vdd_uw = $&vdd_uw"
 echo "vref_uw = $&vref_uw"

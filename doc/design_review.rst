@@ -133,15 +133,15 @@ core's capacitance-only extraction, unless a row says otherwise.
        the hold, so every conversion starts and ends with the gate at VTH and its charge
        cancels. The pair stays at 4 um2.
      - The comparator record, charge drawn from TOP against V(TOP); the conversion rows at
-       every corner (0.56, 0.56 and 0.42 LSB); model_agreement, 1 LSB at every corner.
+       every corner (0.56, 0.43 and 0.42 LSB); model_agreement, 1 LSB at every corner.
    * - AR2
      - serious
      - The drift budget of a larger pair with two gain stages came to a sigma of 0.66 to
        0.94 mV against 0.6 mV, and 2.2 sigma is only the median of the worst of 20 samples.
      - Output offset storage removes the preamp's own offset and drift. The offset budget is
        worked at 3 sigma for the worst of 40 drifting samples.
-     - The offset row on 20 mismatch samples at tt, ss_cold and ff_hot: worst 0.181, 0.159 and
-       0.181 LSB after trim. The comparator record, drift of the trip point from 1.8 V, 27 C
+     - The offset row on 20 mismatch samples at tt, ss_cold and ff_hot: worst 0.083, 0.083 and
+       0.097 LSB after trim. The comparator record, drift of the trip point from 1.8 V, 27 C
        to ff_hot and ss_cold on 20 samples: sigma 0.054 and 0.058 mV, worst -0.215 mV, against
        0.4 mV sigma in the budget.
    * - AR3

@@ -1,7 +1,6 @@
 """Trim step and its drift: trip points at TRIM = 0 and 63 at -40, 27 and 125 C."""
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from sarbench.offset import NOMINAL_STEP, TestMode, trip
 from sarbench.spice import Corner, SimulationError
@@ -25,9 +24,7 @@ def step_at(corner, temp, window=4e-3, resolution=20e-6):
 def main():
     try:
         corner = Corner()
-        # one ngspice session for each temperature, side by side
-        with ThreadPoolExecutor(len(TEMPERATURES)) as pool:
-            steps = dict(zip(TEMPERATURES, pool.map(lambda temp: step_at(corner, temp), TEMPERATURES)))
+        steps = {temp: step_at(corner, temp) for temp in TEMPERATURES}
     except (SimulationError, ValueError) as error:
         message = str(error).replace("=", " is ")
         print(f"trim_step: {message}", file=sys.stderr)

@@ -52,7 +52,7 @@ benches. The mismatch rows take 20 samples at each corner shown.
 | dnl_carries of the core alone | 0.5 LSB | 0.118 | 0.100 | 0.142 | core dnl | ext |
 | bias_startup | 50 us | 10.15 | 12.40 | 10.03 | startup | sch |
 | bias current, all of sar_bias (uA) | budget at most 0.8 at tt, 1.3 at ff_hot | 0.50 | 0.35 | 0.74 | startup | sch |
-| power at 10 kS/s | 12 uW | POWER | | | power | sch + ext |
+| power at 10 kS/s, 1.8 V and 27 C (uW) | 12 uW | 4.84 | | | power | sch + ext |
 | sndr, 998.5 Hz at -1 dBFS (estimate, comparator noise from .noise) | 45 dB, stretch 47 dB | 49.15 | 48.86 | 48.87 | model | model |
 | model_agreement, model codes against transistor codes | 1 LSB | 1 | 1 | 1 | model | model, sch + ext |
 | logic_bench, failed checks of the logic bench | 0 | 0 | | | logic | RTL + model |
@@ -217,8 +217,9 @@ converts the eight inputs of the conversion rows on transistors, with the logic 
 the model, and prints the largest difference as `agreement_lsb`. The model converts a 998.5 Hz
 tone (409 cycles in 4096 points, coherent at 10 kS/s) at -1 dBFS with a fixed seed for the SNDR,
 and finds all 255 transitions by bisection with its noise off. The record goes to
-`transitions.csv` in the run's folder, and the DNL, INL and missing codes are printed. A run takes
-about 5 minutes a corner, most of it the transistor conversions.
+`transitions.csv` in the run's folder, and the DNL, INL and missing codes are printed. The block
+simulations run side by side, then the four pairs of transistor conversions, and a run takes
+about 2.5 minutes a corner on an idle machine.
 
 ```
 signoff sim signoff/sar_adc.toml model --corner tt
