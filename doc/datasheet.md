@@ -172,7 +172,7 @@ specification is met. Each stands in the project's pending list with its figures
 
 ## How the figures were made
 
-Every figure above comes from the CI run of `.ci/run` on a clean clone on 2026-12-25, in which
+Every figure above comes from the last CI run of `.ci/run` on a clean clone on 2026-12-25, in which
 both configurations, `signoff/sar_adc.toml` and `signoff/sar_core.toml`, gave SIGNOFF PASS. The
 plots were drawn by `scripts/datasheet_plots.py` from the model records of that run
 (`make datasheet-plots MODEL_SPEC=...`). The noise estimate comes from `.noise`, and the
