@@ -12,24 +12,27 @@ from sarbench.offset import production_trim
 from sarbench.spice import Corner, SimulationError
 
 
+def figures(codes, a):
+    """Lines that a conversion bench prints: the codes, a, and the error after endpoint correction."""
+    error, gain = endpoint_corrected([codes[f"code_{k}"] for k in TEST_CODES])
+    lines = [f"code_{k} = {codes[f'code_{k}']:.0f}" for k in TEST_CODES]
+    return lines + [f"a = {a:.5f}", f"max_error_lsb = {error:.4f}", f"gain_error_pct = {gain:.4f}"]
+
+
 def main():
     try:
         corner = Corner()
         code = production_trim(corner)
-        figures, a = convert_eight(corner.header, corner.netlist, corner.folder / "runs",
-                                   views=RTL_VIEW, trim=code)
-        error, gain = endpoint_corrected([figures[f"code_{k}"] for k in TEST_CODES])
+        codes, a = convert_eight(corner.header, corner.netlist, corner.folder / "runs",
+                                 views=RTL_VIEW, trim=code)
+        lines = figures(codes, a)
     except (SimulationError, MeasurementError, ValueError) as failure:
         message = str(failure).replace("=", " is ")
         print(f"convert: {message}", file=sys.stderr)
         return 1
 
     print(f"trim_code = {code}")
-    for k in TEST_CODES:
-        print(f"code_{k} = {figures[f'code_{k}']:.0f}")
-    print(f"a = {a:.5f}")
-    print(f"max_error_lsb = {error:.4f}")
-    print(f"gain_error_pct = {gain:.4f}")
+    print("\n".join(lines))
     return 0
 
 

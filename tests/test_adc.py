@@ -1,7 +1,8 @@
 import pytest
 
 from sarbench.adc import PAIRS, RTL_VIEW, deck_at, inline, pair_deck, set_params
-from sarbench.measure import TEST_CODES
+from sarbench.convert import figures
+from sarbench.measure import TEST_CODES, MeasurementError
 from sarbench.spice import ROOT, SimulationError
 
 
@@ -44,3 +45,19 @@ def test_pair_deck_converts_two_inputs_in_two_frames():
 
 def test_pairs_cover_the_eight_inputs():
     assert sorted(code for pair in PAIRS for code in pair) == sorted(TEST_CODES)
+
+
+def test_conversion_figures():
+    codes = {f"code_{k}": k for k in TEST_CODES}
+    codes["code_74"] = 75
+    lines = figures(codes, 0.98)
+    assert lines[:2] == ["code_4 = 4", "code_39 = 39"]
+    assert lines[2] == "code_74 = 75"
+    assert lines[-3:] == ["a = 0.98000", "max_error_lsb = 1.0000", "gain_error_pct = 0.0000"]
+
+
+def test_conversion_figures_fail_on_a_clipped_end():
+    codes = {f"code_{k}": k for k in TEST_CODES}
+    codes["code_251"] = 255
+    with pytest.raises(MeasurementError, match="clipped"):
+        figures(codes, 0.98)
