@@ -62,7 +62,7 @@ benches. The mismatch rows take 20 samples at each corner shown.
 | setup_slack_fast, hold_slack_fast, ff cells at -40 C and 1.95 V with minimum RC, 5% derate | at least 0 ns | 198.77, 0.109 ns | | | flow | layout |
 
 The figures come from the last CI run of `.ci/run` on a clean clone made on 2026-12-25 (SIGNOFF PASS
-for both configurations, 36.7 minutes on 8 cores), read from its `build/signoff/sar_adc/spec` and `build/signoff/sar_core/spec`
+for both configurations, 35.2 minutes on 8 cores), read from its `build/signoff/sar_adc/spec` and `build/signoff/sar_core/spec`
 folders. The conversion codes at tt are 2, 37, 73, 110, 145, 182, 218 and 253 for the inputs
 centred on codes 4, 39, 74, 110, 145, 181, 216 and 251, the same with the logic as transistors
 (convert_tt, TRIM = 32) and as RTL (convert, after the production trim). The offset before trim

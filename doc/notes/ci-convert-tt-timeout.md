@@ -18,6 +18,7 @@ The fix made CI green, but not fast enough. Three CI runs on a clean clone were 
 | 2 | the splits and narrower windows above | 36.1 min | 247 min | PASS, both configurations |
 | 3 | power as six half-frame runs, the trim step's temperatures side by side, the core's sign-off beside the converter's | 41.0 min | 297 min | PASS, both configurations |
 | 4 | the changes of run 3 taken back | 36.7 min | 256 min | PASS, both configurations |
+| 5 | convert and convert_tt print through one function, no change to any simulation | 35.2 min | 243 min | PASS, both configurations |
 
 Run 3 was slower than run 2, because more processes than cores ran at once and each did less work per second. Its changes were taken back, and run 4 confirmed the state of run 2. The wall time is set by the CPU that the simulations need. About 250 CPU minutes on 8 cores cannot finish in less than 31 minutes, and the faults then take about 5 more. The 60 runs of the offset row are about 40% of it, the trim step and the converter runs with the logic as transistors most of the rest. Reaching 30 minutes needs about a quarter less simulation, most of it in the trim search's decisions. This stands in the pending list.
 
