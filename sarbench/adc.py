@@ -1,7 +1,6 @@
 """The product top in its bench decks, run at a corner that signoff hands over."""
 
 import re
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from sarbench.measure import LSB
@@ -52,8 +51,8 @@ def deck_at(name, header, cells, views=None, **values):
     return "\n".join([title, header, cells, set_params(inline(body), **values)])
 
 
-# The eight inputs of the conversion rows go through convert_tt.sp in runs of two frames, side
-# by side, because one run of all eight takes over 20 minutes with the logic as transistors.
+# The eight inputs of the conversion rows go through convert_tt.sp in runs of two frames, because
+# one run of all eight takes over 20 minutes with the logic as transistors.
 FRAME_US = 16
 PAIRS = ((4, 39), (74, 110), (145, 181), (216, 251))
 
@@ -69,16 +68,22 @@ def pair_deck(header, cells, pair, views=None, **values):
     return deck_at("convert_tt.sp", header, cells, views={**(views or {}), **frames}, **inputs, **values)
 
 
-def convert_eight(header, cells, folder, views=None, **values):
-    """Codes of the eight inputs and the smallest a, from four runs of two frames side by side."""
+def convert_eight(header, cells, folder, views=None, executor=None, **values):
+    """Codes of the eight inputs and the smallest a, from four runs of two frames.
+
+    The runs go to executor, side by side with whatever else it runs, or else one after the other.
+    """
     names = [[f"code_{k}" for k in pair] + ["a"] for pair in PAIRS]
 
     def convert_pair(index):
         simulator = Simulator(Path(folder) / f"pair{index}", timeout=1800)
         return simulator.run(pair_deck(header, cells, PAIRS[index], views, **values), names[index])
 
-    with ThreadPoolExecutor(len(PAIRS)) as pool:
-        results = list(pool.map(convert_pair, range(len(PAIRS))))
+    if executor is None:
+        results = [convert_pair(index) for index in range(len(PAIRS))]
+    else:
+        futures = [executor.submit(convert_pair, index) for index in range(len(PAIRS))]
+        results = [future.result() for future in futures]
     codes = {}
     for result in results:
         codes.update({name: value for name, value in result.items() if name.startswith("code_")})

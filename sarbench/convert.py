@@ -1,7 +1,8 @@
 """Conversion after the production trim: the trim at 1.8 V and 27 C, then the eight inputs at the corner.
 
 The logic runs as RTL through d_cosim here, because the synthesised netlist at transistor level
-takes half an hour of CPU a corner; convert_tt and power keep the synthesised netlist.
+takes half an hour of CPU a corner; convert_tt and power keep the synthesised netlist. The four
+runs of two frames go one after the other, in the one thread that signoff books for the bench.
 """
 
 import sys

@@ -1,8 +1,13 @@
-"""Whole converter at typical, with the synthesised logic as transistors and the trim at mid-scale."""
+"""Whole converter at typical, with the synthesised logic as transistors and the trim at mid-scale.
+
+The four runs of two frames go side by side, one ngspice thread each, because one after the other
+they would take about 27 minutes of CPU.
+"""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from sarbench.adc import convert_eight
+from sarbench.adc import PAIRS, convert_eight
 from sarbench.convert import figures
 from sarbench.measure import MeasurementError
 from sarbench.spice import Corner, SimulationError
@@ -12,7 +17,9 @@ from sarbench.trim import TRIM_MID
 def main():
     try:
         corner = Corner()
-        codes, a = convert_eight(corner.header, corner.netlist, corner.folder / "runs", trim=TRIM_MID)
+        with ThreadPoolExecutor(len(PAIRS)) as pool:
+            codes, a = convert_eight(corner.header, corner.netlist, corner.folder / "runs",
+                                     executor=pool, trim=TRIM_MID)
         lines = figures(codes, a)
     except (SimulationError, MeasurementError, ValueError) as failure:
         message = str(failure).replace("=", " is ")

@@ -16,10 +16,10 @@ import numpy as np
 
 from sarbench.adc import RTL_VIEW, convert_eight, deck_at
 from sarbench.measure import LSB, TEST_CODES, MeasurementError, code_centred_inputs
-from sarbench.offset import TestMode, trip
+from sarbench.offset import TestMode
 from sarbench.spectrum import coherent_cycles, dnl_inl, enob, read_record, sndr_db, write_record
 from sarbench.spice import ROOT, Corner, SimulationError, Simulator
-from sarbench.trim import TRIM_MID
+from sarbench.trim import TRIM_MID, trip_near
 
 SOURCES = [
     ROOT / "model" / "model_bench.sv",
@@ -38,13 +38,14 @@ PEDESTAL_READ = 0.9e-6
 ERROR_READ = 7.8e-6
 # the test-mode decision of the offset search comes 0.5 us after its hold
 DECISION_AFTER_HOLD = 0.5e-6
+# the trip at mid-scale trim is searched within 2.56 mV of VREF/2, and again within 10 mV
+OFFSET_WINDOW, OFFSET_WIDE = 2.56e-3, 10e-3
+# block simulations and transistor conversions share this many ngspice threads
+WORKERS = 3
 
 
-def block_parameters(corner):
-    """Group weights, pedestal, droop, track and comparator, each from its own simulation.
-
-    The block simulations run side by side, one ngspice thread each in a folder of its own.
-    """
+def submit_blocks(corner, pool):
+    """The block simulations, queued on pool, one ngspice thread each in a folder of its own."""
     header, cells = corner.header, corner.netlist
     centre = corner.vref / 2
     decks = {
@@ -61,13 +62,20 @@ def block_parameters(corner):
     # The trip input of the whole decision path at mid-scale trim
     def offset():
         with TestMode(corner, "offset", header) as tester:
-            return trip(tester, TRIM_MID, centre, window=10e-3) - centre
+            trip = trip_near(lambda vin: tester.decide(vin, TRIM_MID), centre, OFFSET_WINDOW, 20e-6,
+                             OFFSET_WIDE)
+            return trip - centre
 
-    with ThreadPoolExecutor(len(decks) + 1) as pool:
-        futures = {name: pool.submit(simulate, name) for name in decks}
-        trip_offset = pool.submit(offset)
-        weights, taus, hold, noise = (futures[name].result() for name in decks)
-        trip_offset = trip_offset.result()
+    futures = {name: pool.submit(simulate, name) for name in decks}
+    futures["offset"] = pool.submit(offset)
+    return futures
+
+
+def block_parameters(corner, futures):
+    """Group weights, pedestal, droop, track and comparator, each from its own simulation."""
+    centre = corner.vref / 2
+    weights, taus, hold, noise, trip_offset = (
+        futures[name].result() for name in ("weights", "tau", "hold", "noise", "offset"))
 
     levels = np.array(code_centred_inputs())
     pedestal_read = np.array([hold[f"pedestal_mv_{k}"] for k in TEST_CODES]) * 1e-3
@@ -145,10 +153,12 @@ def read_codes(path, count):
 def main():
     try:
         corner = Corner()
-        parameters = block_parameters(corner)
-
-        converted, _ = convert_eight(corner.header, corner.netlist, corner.folder / "conversions",
-                                     views=RTL_VIEW, trim=TRIM_MID)
+        with ThreadPoolExecutor(WORKERS) as pool:
+            # the conversions are queued behind the block simulations and run as threads free up
+            blocks = submit_blocks(corner, pool)
+            converted, _ = convert_eight(corner.header, corner.netlist, corner.folder / "conversions",
+                                         views=RTL_VIEW, executor=pool, trim=TRIM_MID)
+            parameters = block_parameters(corner, blocks)
         transistor = np.array([converted[f"code_{k}"] for k in TEST_CODES])
 
         model = Model(corner.folder / "model", parameters)

@@ -3,6 +3,13 @@
 The trim is searched at 1.8 V and 27 C on the corner's process and mismatch sample, then the
 trip input of the whole decision path is found at the corner's own supply and temperature.
 Transistor noise is absent from ngspice transients, so every step takes one decision.
+
+Each trip is searched first in a narrow window where it is expected, and again in the wide
+window of +-4 mV if the bisection finds it outside. After the trim it is expected within half a
+trim step of VREF/2 plus the drift to the corner. Before the trim, at TRIM = 32, it is expected
+one step per code below the trimmed trip; at a trim code of 32 it is that trip itself, and the
+same decisions are not made again. Where the corner is the trim's own supply and temperature
+(typical), one session serves both searches.
 """
 
 import argparse
@@ -12,13 +19,18 @@ import sys
 from sarbench.adc import deck_at
 from sarbench.measure import LSB
 from sarbench.spice import Corner, Session, SimulationError
-from sarbench.trim import TRIM_BITS, TRIM_CODES, TRIM_MID, search, trim_input, trip_point
+from sarbench.trim import TRIM_BITS, TRIM_CODES, TRIM_MID, search, trim_input, trip_near, trip_point
 
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
 
 # design value of the threshold ladder's step
 NOMINAL_STEP = 0.8e-3
+
+# windows and resolutions of the trip searches: after the trim, before it, and the wide retry
+AFTER_WINDOW, AFTER_RESOLUTION = 0.64e-3, 40e-6
+BEFORE_WINDOW, BEFORE_RESOLUTION = 0.8e-3, 200e-6
+WIDE_WINDOW = 4e-3
 
 
 class TestMode(Session):
@@ -54,15 +66,32 @@ class TestMode(Session):
         return figures["dec"] > figures["supply"] / 2
 
 
+def trim_search(tester, corner, decisions=1, step=NOMINAL_STEP):
+    """The trim code, searched in a session at 1.8 V and 27 C."""
+    vin = trim_input(corner.vref, step)
+    return search(lambda trim: tester.decide(vin, trim), decisions)
+
+
 def production_trim(corner, decisions=1, step=NOMINAL_STEP):
     """The trim code found at 1.8 V and 27 C on the corner's process and mismatch sample."""
-    vin = trim_input(corner.vref, step)
     with TestMode(corner, "trim", corner.header_at(TRIM_VDD, TRIM_TEMP)) as tester:
-        return search(lambda trim: tester.decide(vin, trim), decisions)
+        return trim_search(tester, corner, decisions, step)
 
 
 def trip(tester, trim, centre, window, resolution=20e-6):
     return trip_point(lambda vin: tester.decide(vin, trim), centre - window, centre + window, resolution)
+
+
+def corner_offsets(tester, code, centre):
+    """Trip inputs less VREF/2 after the trim (at code) and before it (at TRIM = 32)."""
+    after = trip_near(lambda vin: tester.decide(vin, code), centre, AFTER_WINDOW, AFTER_RESOLUTION,
+                      WIDE_WINDOW) - centre
+    if code == TRIM_MID:
+        return after, after
+    expected = centre + after - (code - TRIM_MID) * NOMINAL_STEP
+    before = trip_near(lambda vin: tester.decide(vin, TRIM_MID), expected, BEFORE_WINDOW,
+                       BEFORE_RESOLUTION, WIDE_WINDOW) - centre
+    return after, before
 
 
 def main(argv=sys.argv[1:]):
@@ -72,12 +101,17 @@ def main(argv=sys.argv[1:]):
 
     try:
         corner = Corner()
-        code = production_trim(corner, args.decisions)
         centre = corner.vref / 2
-        with TestMode(corner, "corner", corner.header) as tester:
-            after = trip(tester, code, centre, window=4e-3, resolution=40e-6) - centre
-            before = trip(tester, TRIM_MID, centre, window=4e-3, resolution=200e-6) - centre
-            decisions = tester.batches
+        trim_header = corner.header_at(TRIM_VDD, TRIM_TEMP)
+        with TestMode(corner, "trim", trim_header) as trimmer:
+            code = trim_search(trimmer, corner, args.decisions)
+            if trim_header == corner.header:
+                after, before = corner_offsets(trimmer, code, centre)
+            decisions = trimmer.batches - 1
+        if trim_header != corner.header:
+            with TestMode(corner, "corner", corner.header) as tester:
+                after, before = corner_offsets(tester, code, centre)
+                decisions += tester.batches - 1
     except (SimulationError, ValueError) as error:
         message = str(error).replace("=", " is ")
         print(f"trim: {message}", file=sys.stderr)
@@ -88,7 +122,7 @@ def main(argv=sys.argv[1:]):
     print(f"offset_lsb = {abs(after) / LSB:.4f}")
     print(f"offset_before_mv = {before * 1e3:.4f}")
     print(f"offset_before_lsb = {before / LSB:.4f}")
-    print(f"decisions_at_corner = {decisions - 1}")
+    print(f"decisions = {decisions}")
     return 0
 
 

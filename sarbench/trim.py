@@ -6,6 +6,8 @@ every code below the trip and 0 above it. A binary search for the highest code t
 gives DEC = 1 then lands on the code nearest the offset, because of the half-step bias.
 """
 
+import math
+
 TRIM_BITS = 6
 TRIM_CODES = 1 << TRIM_BITS
 TRIM_MID = TRIM_CODES // 2
@@ -50,18 +52,38 @@ def search(decide, decisions=1):
     return code
 
 
-def trip_point(decide, low, high, resolution):
-    """Input at which DEC turns from 0 to 1, by bisection between two bracketing inputs.
+class TripOutside(ValueError):
+    """The bisection closed on an end of its bracket, and that end decided as the inside did."""
 
-    decide(vin) returns one decision. The bracket must hold DEC = 0 at low and 1 at high,
-    otherwise the trip lies outside it and the search fails rather than return an end.
+
+def trip_point(decide, low, high, resolution):
+    """Input at which DEC turns from 0 to 1, by bisection between low and high.
+
+    decide(vin) returns one decision. The ends are decided only when the bisection closes on
+    one of them without a decision beside it: DEC must then be 0 at low or 1 at high, or else
+    the trip lies outside the bracket and the search fails rather than return an end. A trip
+    inside the bracket thus costs no end decisions, and the result is the same as that of a
+    bisection that decides both ends first.
     """
-    if decide(low) or not decide(high):
-        raise ValueError(f"the trip point is not between {low:.6g} V and {high:.6g} V")
-    while high - low > resolution:
-        middle = (low + high) / 2
+    if not high > low or not resolution > 0:
+        raise ValueError(f"no bracket from {low:.6g} V to {high:.6g} V at {resolution:.3g} V")
+    halvings = max(0, math.ceil(math.log2((high - low) / resolution) - 1e-9))
+    lower, upper = low, high
+    zero_seen = one_seen = False
+    for _ in range(halvings):
+        middle = (lower + upper) / 2
         if decide(middle):
-            high = middle
+            upper, one_seen = middle, True
         else:
-            low = middle
-    return (low + high) / 2
+            lower, zero_seen = middle, True
+    if (not zero_seen and decide(low)) or (not one_seen and not decide(high)):
+        raise TripOutside(f"the trip point is not between {low:.6g} V and {high:.6g} V")
+    return (lower + upper) / 2
+
+
+def trip_near(decide, centre, window, resolution, wide):
+    """Trip within centre +- window, searched again within centre +- wide if it lies outside."""
+    try:
+        return trip_point(decide, centre - window, centre + window, resolution)
+    except TripOutside:
+        return trip_point(decide, centre - wide, centre + wide, resolution)

@@ -1,42 +1,63 @@
-"""Trim step and its drift: trip points at TRIM = 0 and 63 at -40, 27 and 125 C."""
+"""Trim step and its drift: trip points at TRIM = 0 and 63 at -40, 27 and 125 C.
+
+The trips at 27 C are searched first, within 1.28 mV of where the design step puts them, and
+those at -40 and 125 C within 0.64 mV of the trips at 27 C. A trip that the bisection finds
+outside its window is searched again within 4 mV of the same centre.
+"""
 
 import sys
 
-from sarbench.offset import NOMINAL_STEP, TestMode, trip
+from sarbench.offset import NOMINAL_STEP, TestMode
 from sarbench.spice import Corner, SimulationError
-from sarbench.trim import TRIM_CODES, TRIM_MID
+from sarbench.trim import TRIM_CODES, TRIM_MID, trip_near
 
 TEMPERATURES = (-40, 27, 125)
 REFERENCE_TEMP = 27
+CODES = (0, TRIM_CODES - 1)
+RESOLUTION = 20e-6
+REFERENCE_WINDOW = 1.28e-3
+DRIFT_WINDOW = 0.64e-3
+WIDE_WINDOW = 4e-3
 
 
-def step_at(corner, temp, window=4e-3, resolution=20e-6):
-    """Mean trim step at the corner's process and supply and at one temperature."""
+def trips_at(corner, temp, expected, window):
+    """Trip inputs at TRIM = 0 and 63 at the corner's process and supply and at one temperature.
+
+    expected maps each code to the centre of its search window.
+    """
     name = f"step_{temp}".replace("-", "m")
+    trips = {}
     with TestMode(corner, name, corner.header_at(corner.vdd, temp)) as tester:
-        trips = []
-        for trim in (0, TRIM_CODES - 1):
-            centre = corner.vref / 2 + (trim - TRIM_MID) * NOMINAL_STEP
-            trips.append(trip(tester, trim, centre, window, resolution))
-    return (trips[1] - trips[0]) / (TRIM_CODES - 1)
+        for trim in CODES:
+            trips[trim] = trip_near(lambda vin: tester.decide(vin, trim), expected[trim], window,
+                                    RESOLUTION, WIDE_WINDOW)
+    return trips
+
+
+def step(trips):
+    return (trips[CODES[1]] - trips[CODES[0]]) / (CODES[1] - CODES[0])
 
 
 def main():
     try:
         corner = Corner()
-        steps = {temp: step_at(corner, temp) for temp in TEMPERATURES}
+        nominal = {trim: corner.vref / 2 + (trim - TRIM_MID) * NOMINAL_STEP for trim in CODES}
+        reference = trips_at(corner, REFERENCE_TEMP, nominal, REFERENCE_WINDOW)
+        steps = {}
+        for temp in TEMPERATURES:
+            trips = reference if temp == REFERENCE_TEMP else trips_at(corner, temp, reference, DRIFT_WINDOW)
+            steps[temp] = step(trips)
     except (SimulationError, ValueError) as error:
         message = str(error).replace("=", " is ")
         print(f"trim_step: {message}", file=sys.stderr)
         return 1
 
-    reference = steps[REFERENCE_TEMP]
-    drift = max(abs(step / reference - 1) for step in steps.values()) * 100
+    drift = max(abs(value / steps[REFERENCE_TEMP] - 1) for value in steps.values()) * 100
     # step_mv is printed once for each temperature, so that each one is held to the limits
-    for temp, step in steps.items():
+    for temp, value in steps.items():
         label = f"m{-temp}" if temp < 0 else f"{temp}"
-        print(f"step_mv_{label}c = {step * 1e3:.5f}")
-        print(f"step_mv = {step * 1e3:.5f}")
+        print(f"step_mv_{label}c = {value * 1e3:.5f}")
+        print(f"step_mv = {value * 1e3:.5f}")
     print(f"drift_pct = {drift:.4f}")
     return 0
 

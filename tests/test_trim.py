@@ -2,7 +2,8 @@ import pytest
 
 import sarbench.convert
 import sarbench.offset
-from sarbench.trim import TRIM_MID, TrimOutOfRange, majority, search, trim_input, trip_point
+from sarbench.trim import (TRIM_MID, TripOutside, TrimOutOfRange, majority, search, trim_input,
+                           trip_near, trip_point)
 
 VREF = 1.2
 STEP = 0.8e-3
@@ -56,14 +57,89 @@ def test_search_keeps_the_codes_next_to_the_ends(code):
     assert search(comparator(offset, trim_input(VREF, STEP))) == code
 
 
-@pytest.mark.parametrize("caller", [sarbench.offset, sarbench.convert])
-def test_callers_fail_on_a_trim_out_of_range(caller, monkeypatch, capsys):
-    monkeypatch.setattr(caller, "Corner", lambda: None)
-    monkeypatch.setattr(caller, "production_trim", lambda corner, *args: search(lambda trim: True))
-    status = caller.main([]) if caller is sarbench.offset else caller.main()
-    assert status == 1
+class FakeTester:
+    """Test-mode decisions of a noiseless comparator, counted as a session counts its batches."""
+
+    def __init__(self, offset, step=STEP):
+        self.offset = offset
+        self.step = step
+        self.batches = 1
+
+    def decide(self, vin, trim):
+        self.batches += 1
+        return vin > VREF / 2 + (trim - TRIM_MID) * self.step + self.offset
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        pass
+
+
+class FakeCorner:
+    vref = VREF
+
+    def __init__(self, header):
+        self.header = header
+
+    def header_at(self, vdd, temp):
+        return f"vdd {vdd:g} temp {temp:g}"
+
+
+def test_convert_fails_on_a_trim_out_of_range(monkeypatch, capsys):
+    monkeypatch.setattr(sarbench.convert, "Corner", lambda: None)
+    monkeypatch.setattr(sarbench.convert, "production_trim", lambda corner, *args: search(lambda trim: True))
+    assert sarbench.convert.main() == 1
     message = capsys.readouterr().err
     assert "code 63" in message and "beyond the trim's reach" in message
+
+
+def test_offset_fails_on_a_trim_out_of_range(monkeypatch, capsys):
+    monkeypatch.setattr(sarbench.offset, "Corner", lambda: FakeCorner("vdd 1.8 temp 27"))
+    monkeypatch.setattr(sarbench.offset, "TestMode", lambda corner, name, header: FakeTester(-40 * STEP))
+    assert sarbench.offset.main([]) == 1
+    message = capsys.readouterr().err
+    assert "code 63" in message and "beyond the trim's reach" in message
+
+
+@pytest.mark.parametrize("header", ["vdd 1.8 temp 27", "vdd 1.98 temp 125"])
+def test_offset_opens_a_corner_session_only_away_from_the_trim_conditions(header, monkeypatch, capsys):
+    sessions = []
+
+    def open_session(corner, name, session_header):
+        sessions.append((name, session_header))
+        return FakeTester(-0.3e-3)
+
+    monkeypatch.setattr(sarbench.offset, "Corner", lambda: FakeCorner(header))
+    monkeypatch.setattr(sarbench.offset, "TestMode", open_session)
+    assert sarbench.offset.main([]) == 0
+    names = [name for name, _ in sessions]
+    assert names == (["trim"] if header == "vdd 1.8 temp 27" else ["trim", "corner"])
+    printed = capsys.readouterr().out
+    assert "trim_code = 32" in printed and "offset_mv = -0.30" in printed
+
+
+@pytest.mark.parametrize("offset, code", [(0.25e-3, 32), (-0.3e-3, 32), (-1.9e-3, 34), (1.7e-3, 30)])
+def test_corner_offsets(offset, code):
+    tester = FakeTester(offset)
+    assert search(lambda trim: tester.decide(trim_input(VREF, STEP), trim)) == code
+    searched = tester.batches
+    after, before = sarbench.offset.corner_offsets(tester, code, VREF / 2)
+    assert after == pytest.approx(residual(offset, code), abs=40e-6)
+    assert before == pytest.approx(offset, abs=200e-6)
+    if code == TRIM_MID:
+        # the trip before the trim is the one just found, with no more decisions
+        assert before == after
+        assert tester.batches - searched == 5
+    else:
+        assert tester.batches - searched == 5 + 3
+
+
+def test_corner_offsets_find_a_trip_beyond_the_narrow_window():
+    # a drift of 1 mV from the trim's conditions to the corner puts the trip outside 0.64 mV
+    tester = FakeTester(1e-3)
+    after, before = sarbench.offset.corner_offsets(tester, TRIM_MID, VREF / 2)
+    assert after == pytest.approx(1e-3, abs=40e-6)
 
 
 def test_search_counts_decisions():
@@ -95,15 +171,82 @@ def test_trip_point_finds_the_threshold():
 
     trip = trip_point(decide, 0.59, 0.61, 1e-5)
     assert trip == pytest.approx(0.6013, abs=1e-5)
-    assert len(calls) == 2 + 11
+    # 2000 cells of 10 uV take 11 halvings, and neither end is decided
+    assert len(calls) == 11
+    assert 0.59 not in calls and 0.61 not in calls
+
+
+@pytest.mark.parametrize("threshold", [0.5900004, 0.6099996])
+def test_trip_point_next_to_an_end_decides_that_end(threshold):
+    calls = []
+
+    def decide(vin):
+        calls.append(vin)
+        return vin > threshold
+
+    assert trip_point(decide, 0.59, 0.61, 1e-5) == pytest.approx(threshold, abs=1e-5)
+    assert len(calls) == 12
+    assert calls[-1] in (0.59, 0.61)
 
 
 @pytest.mark.parametrize("threshold", [0.58, 0.62])
 def test_trip_point_outside_the_bracket_fails(threshold):
-    with pytest.raises(ValueError, match="not between"):
+    with pytest.raises(TripOutside, match="not between"):
         trip_point(lambda vin: vin > threshold, 0.59, 0.61, 1e-5)
 
 
 def test_trip_point_with_inverted_sign_fails():
     with pytest.raises(ValueError):
         trip_point(lambda vin: vin < 0.6, 0.59, 0.61, 1e-5)
+
+
+def test_trip_point_needs_a_bracket():
+    with pytest.raises(ValueError, match="no bracket"):
+        trip_point(lambda vin: vin > 0.6, 0.61, 0.59, 1e-5)
+
+
+def test_trip_near_searches_the_wide_window_when_the_trip_lies_outside():
+    calls = []
+
+    def decide(vin):
+        calls.append(vin)
+        return vin > 0.6025
+
+    assert trip_near(decide, 0.6, 0.64e-3, 20e-6, 4e-3) == pytest.approx(0.6025, abs=20e-6)
+    # 6 halvings and the upper end in the narrow window, then 9 halvings in the wide one
+    assert len(calls) == 6 + 1 + 9
+
+
+def test_trip_near_fails_beyond_the_wide_window():
+    with pytest.raises(TripOutside):
+        trip_near(lambda vin: vin > 0.61, 0.6, 0.64e-3, 20e-6, 4e-3)
+
+
+def test_trim_step_searches_near_the_trips_at_27c(monkeypatch, capsys):
+    import sarbench.trim_step as trim_step
+
+    # the step moves by 0.5% from 27 C to either end, and the offset by 0.2 mV
+    steps = {-40: 0.804e-3, 27: 0.8e-3, 125: 0.796e-3}
+    offsets = {-40: -0.6e-3, 27: -0.4e-3, 125: -0.2e-3}
+    testers = []
+
+    class Corner(FakeCorner):
+        vdd = 1.8
+
+        def header_at(self, vdd, temp):
+            return temp
+
+    def open_session(corner, name, temp):
+        testers.append(FakeTester(offsets[temp], steps[temp]))
+        return testers[-1]
+
+    monkeypatch.setattr(trim_step, "Corner", lambda: Corner("unused"))
+    monkeypatch.setattr(trim_step, "TestMode", open_session)
+    assert trim_step.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # each trip ends within 10 uV, so a step within 20 uV / 63
+    for temp, label in ((-40, "m40c"), (27, "27c"), (125, "125c")):
+        assert float(printed[f"step_mv_{label}"]) == pytest.approx(steps[temp] * 1e3, abs=0.02 / 63)
+    assert float(printed["drift_pct"]) == pytest.approx(0.5, abs=0.1)
+    # 7 halvings for each code at 27 C, then 6 at each other temperature
+    assert [tester.batches - 1 for tester in testers] == [14, 12, 12]
