@@ -36,17 +36,17 @@ GUARDS := build/benches/guard_convert.spice build/benches/guard_decision.spice b
 	build/benches/guard_comparator.spice
 guard: $(GUARDS)
 
-build/benches/guard_convert.spice: scripts/gen_guard.py
-	$(PYTHON_BASE) scripts/gen_guard.py --period 16 --first 5 --count 8 --clock-first 0.5 --clock-count 16 $@
+build/benches/guard_convert.spice: scripts/gen_guard.py Makefile
+	$(PYTHON_BASE) scripts/gen_guard.py --period 12 --first 4 --count 8 --clock-first 0.5 --clock-count 12 $@
 
-build/benches/guard_decision.spice: scripts/gen_guard.py
+build/benches/guard_decision.spice: scripts/gen_guard.py Makefile
 	$(PYTHON_BASE) scripts/gen_guard.py --period 2 --first 1 --count 1 $@
 
-build/benches/guard_power.spice: scripts/gen_guard.py
-	$(PYTHON_BASE) scripts/gen_guard.py --period 100 --first 5 --count 8 --clock-first 0.5 --clock-count 16 $@
+build/benches/guard_power.spice: scripts/gen_guard.py Makefile
+	$(PYTHON_BASE) scripts/gen_guard.py --period 100 --first 5 --count 8 --clock-first 0.5 --clock-count 22 $@
 
 # Comparator block benches: CMPCLK rises at every whole microsecond, with 50 ps steps after it
-build/benches/guard_comparator.spice: scripts/gen_guard.py
+build/benches/guard_comparator.spice: scripts/gen_guard.py Makefile
 	$(PYTHON_BASE) scripts/gen_guard.py --period 1 --first 0 --count 1 --decision-spacing 0.05 $@
 
 # The DAC netlist is committed; this checks that it is what its generator types out.

@@ -3,7 +3,10 @@ Whole converter power over one frame at 10 kS/s
 .include $ROOT/benches/adc_fixture.spice
 .include $ROOT/build/benches/guard_power.spice
 
-* one START, three periods long, in a frame of 100 us from 2 us
+* One START, three periods long, in a frame of 100 us from 2 us. The conversion is over by 14 us,
+* and from then on the converter repeats every 1 us cycle of CLK, so the run stops at 22 us and the
+* 84 us from 18 us on count as 21 times the four cycles from 18 to 22 us. Those four cycles must
+* agree within 1%, or the run fails.
 .param vin_level=0.3
 .param vin0={vin_level} vin1={vin_level} vin2={vin_level} vin3={vin_level}
 + vin4={vin_level} vin5={vin_level} vin6={vin_level} vin7={vin_level}
@@ -28,7 +31,7 @@ if headroom lt 0.3
   quit 1
 end
 
-tran 20n 102u
+tran 20n 22u
 
 * the frame must have converted
 meas tran done_low find v(DONE) at=9u
@@ -42,11 +45,37 @@ end
 
 let pvdd = -v(VDD)*i(VDD)
 let pvref = -v(VREFS)*i(VREFS)
-meas tran e_vdd integ pvdd from=2u to=102u
-meas tran e_vref integ pvref from=2u to=102u
-let vdd_uw = e_vdd/100u*1e6
-let vref_uw = e_vref/100u*1e6
+let ptotal = pvdd + pvref
+
+* the idle cycles
+meas tran e_cycle0 integ ptotal from=18u to=19u
+meas tran e_cycle1 integ ptotal from=19u to=20u
+meas tran e_cycle2 integ ptotal from=20u to=21u
+meas tran e_cycle3 integ ptotal from=21u to=22u
+let e_cycle = (e_cycle0 + e_cycle1 + e_cycle2 + e_cycle3)/4
+let spread = 0
+foreach cycle e_cycle0 e_cycle1 e_cycle2 e_cycle3
+  let deviation = 100*abs($cycle - e_cycle)/e_cycle
+  if deviation gt spread
+    let spread = deviation
+  end
+end
+echo "idle_cycle_spread_pct = $&spread"
+if spread gt 1
+  echo "the idle cycles differ by more than 1%"
+  quit 1
+end
+
+* conversion, then 21 times the four idle cycles
+meas tran e_vdd_conversion integ pvdd from=2u to=18u
+meas tran e_vref_conversion integ pvref from=2u to=18u
+meas tran e_vdd_idle integ pvdd from=18u to=22u
+meas tran e_vref_idle integ pvref from=18u to=22u
+let vdd_uw = (e_vdd_conversion + 21*e_vdd_idle)/100u*1e6
+let vref_uw = (e_vref_conversion + 21*e_vref_idle)/100u*1e6
 let total = vdd_uw + vref_uw
+let idle_uw = (e_vdd_idle + e_vref_idle)/4u*1e6
+echo "idle_uw = $&idle_uw"
 echo "vdd_uw = $&vdd_uw"
 echo "vref_uw = $&vref_uw"
 echo "total_uw = $&total"

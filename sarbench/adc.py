@@ -53,7 +53,7 @@ def deck_at(name, header, cells, views=None, **values):
 
 # The eight inputs of the conversion rows go through convert_tt.sp in runs of two frames, because
 # one run of all eight takes over 20 minutes with the logic as transistors.
-FRAME_US = 16
+FRAME_US = 12
 PAIRS = ((4, 39), (74, 110), (145, 181), (216, 251))
 
 
@@ -62,7 +62,8 @@ def pair_deck(header, cells, pair, views=None, **values):
     first, second = pair
     frames = {
         "foreach k 4 39 74 110 145 181 216 251": f"foreach k {first} {second}",
-        f"tran 20n {8 * FRAME_US}u": f"tran 20n {2 * FRAME_US}u",
+        # the last result is read 0.5 us into the frame after it
+        f"tran 20n {8 * FRAME_US + 1}u": f"tran 20n {2 * FRAME_US + 1}u",
     }
     inputs = {"vin0": (first + 0.5) * LSB, "vin1": (second + 0.5) * LSB}
     return deck_at("convert_tt.sp", header, cells, views={**(views or {}), **frames}, **inputs, **values)

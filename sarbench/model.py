@@ -41,17 +41,18 @@ DECISION_AFTER_HOLD = 0.5e-6
 # the trip at mid-scale trim is searched within 2.56 mV of VREF/2, and again within 10 mV
 OFFSET_WINDOW, OFFSET_WIDE = 2.56e-3, 10e-3
 # block simulations and transistor conversions share this many ngspice threads
-WORKERS = 3
+WORKERS = 4
 
 
 def submit_blocks(corner, pool):
     """The block simulations, queued on pool, one ngspice thread each in a folder of its own."""
     header, cells = corner.header, corner.netlist
     centre = corner.vref / 2
+    # longest first
     decks = {
-        "weights": ("model_weights.sp", [f"weight_{k}" for k in range(8)]),
-        "tau": ("model_tau.sp", [f"tau_{k}" for k in TEST_CODES]),
         "hold": ("hold.sp", [f"{name}_mv_{k}" for name in ("pedestal", "error") for k in TEST_CODES]),
+        "tau": ("model_tau.sp", [f"tau_{k}" for k in TEST_CODES]),
+        "weights": ("model_weights.sp", [f"weight_{k}" for k in range(8)]),
         "noise": ("comparator_noise.sp", ["total_uv"]),
     }
 
@@ -66,8 +67,9 @@ def submit_blocks(corner, pool):
                              OFFSET_WIDE)
             return trip - centre
 
-    futures = {name: pool.submit(simulate, name) for name in decks}
+    futures = {name: pool.submit(simulate, name) for name in ("hold", "tau")}
     futures["offset"] = pool.submit(offset)
+    futures.update({name: pool.submit(simulate, name) for name in ("weights", "noise")})
     return futures
 
 

@@ -1,4 +1,8 @@
-"""Power at 10 kS/s: three frames converting different inputs, one run each, side by side."""
+"""Power at 10 kS/s: three frames converting different inputs, one run each, side by side.
+
+Each run stops 20 us into its frame and counts the rest of the frame from four idle cycles
+(benches/power.sp).
+"""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor

@@ -38,8 +38,8 @@ def test_deck_at_missing_view_fails():
 def test_pair_deck_converts_two_inputs_in_two_frames():
     deck = pair_deck("* header", "* cells", (145, 181), trim=32)
     assert "foreach k 145 181\n" in deck
-    assert "tran 20n 32u\n" in deck
-    assert "tran 20n 128u" not in deck
+    assert "tran 20n 25u\n" in deck
+    assert "tran 20n 97u" not in deck
     assert ".param vin0=0.682031 vin1=0.850781 " in deck
 
 
