@@ -43,16 +43,16 @@ benches. The mismatch rows take 20 samples at each corner shown.
 | end codes for inputs centred on codes 4 and 251 | | 2, 253 | 2, 253 | 1, 254 | convert | sch + ext |
 | factor a = C_dac / (C_dac + C_p), with the preamp joined | | 0.978 | 0.980 | 0.972 | convert | sch + ext |
 | held_error, pedestal and droop (mV) | 2 mV | 0.35 | 0.21 | 0.60 | hold | sch + ext |
-| offset after trim, worst of 20 mismatch samples | 0.5 LSB, stretch 0.25 LSB | 0.083 | 0.083 | 0.097 | trim | sch + ext |
-| offset before trim, 20 mismatch samples (reported) | | -0.25 to 0.04 LSB | -0.25 to 0.07 LSB | -0.28 to -0.01 LSB | trim | sch + ext |
+| offset after trim, worst of 20 mismatch samples | 0.5 LSB, stretch 0.25 LSB | 0.090 | 0.081 | 0.098 | trim | sch + ext |
+| offset before trim, 20 mismatch samples (reported) | | -0.24 to 0.04 LSB | -0.27 to 0.06 LSB | -0.26 to -0.004 LSB | trim | sch + ext |
 | trim_step, at -40, 27 and 125 C | 0.6 to 1.0 mV | 0.795 to 0.802 | 0.794 to 0.801 | 0.797 to 0.804 | trim_step | sch + ext |
-| trim_step_drift | 7% | 0.65% | 0.62% | 0.59% | trim_step | sch + ext |
+| trim_step_drift | 7% | 0.67% | 0.56% | 0.67% | trim_step | sch + ext |
 | dnl_carries | 0.5 LSB | 0.118 | 0.100 | 0.142 | dnl | sch + ext |
 | dnl_carries_mismatch, worst of 20 samples | 0.5 LSB | 0.158 | | | dnl | sch + ext |
 | dnl_carries of the core alone | 0.5 LSB | 0.118 | 0.100 | 0.142 | core dnl | ext |
 | bias_startup | 50 us | 10.15 | 12.40 | 10.03 | startup | sch |
 | bias current, all of sar_bias (uA) | budget at most 0.8 at tt, 1.3 at ff_hot | 0.50 | 0.35 | 0.74 | startup | sch |
-| power at 10 kS/s, 1.8 V and 27 C (uW) | 12 uW | 4.84 | | | power | sch + ext |
+| power at 10 kS/s, 1.8 V and 27 C (uW) | 12 uW | 4.64 | | | power | sch + ext |
 | sndr, 998.5 Hz at -1 dBFS (estimate, comparator noise from .noise) | 45 dB, stretch 47 dB | 49.15 | 48.86 | 48.87 | model | model |
 | model_agreement, model codes against transistor codes | 1 LSB | 1 | 1 | 1 | model | model, sch + ext |
 | logic_bench, failed checks of the logic bench | 0 | 0 | | | logic | RTL + model |
@@ -62,7 +62,7 @@ benches. The mismatch rows take 20 samples at each corner shown.
 | setup_slack_fast, hold_slack_fast, ff cells at -40 C and 1.95 V with minimum RC, 5% derate | at least 0 ns | 198.77, 0.109 ns | | | flow | layout |
 
 The figures come from the last CI run of `.ci/run` on a clean clone made on 2026-12-25 (SIGNOFF PASS
-for both configurations, 35.2 minutes on 8 cores), read from its `build/signoff/sar_adc/spec` and `build/signoff/sar_core/spec`
+for both configurations, 28.2 minutes on 8 cores, commit 89ba7d5), read from its `build/signoff/sar_adc/spec` and `build/signoff/sar_core/spec`
 folders. The conversion codes at tt are 2, 37, 73, 110, 145, 182, 218 and 253 for the inputs
 centred on codes 4, 39, 74, 110, 145, 181, 216 and 251, the same with the logic as transistors
 (convert_tt, TRIM = 32) and as RTL (convert, after the production trim). The offset before trim
@@ -89,8 +89,8 @@ with their reasons in `signoff/pending`, which CI prints.
 ## Usage
 
 Convert the eight test inputs at the typical corner and print the codes. The logic runs as
-transistors, so the bench splits the inputs into four runs of two frames side by side, which
-take about 8 minutes on an idle machine:
+transistors, so the bench splits the inputs into four runs of two 12 us frames side by side,
+which take about 7 minutes on an idle machine:
 
 ```
 make convert
@@ -194,6 +194,18 @@ A search that ends at code 0 or 63 cannot be told from an offset beyond the trim
 procedure reports both ends as out of range and the trim fails. The codes it returns lie in 1 to
 62.
 
+The trim bench (`sarbench/offset.py`) then finds the trip input of the whole decision path at the
+corner's supply and temperature, by bisection on single decisions, to 40 uV with the trim code
+and to 200 uV at TRIM = 32. Each bisection first searches a narrow window where the trip is
+expected: 0.64 mV about VREF/2 after the trim, and 0.8 mV about the trimmed trip less one step
+per code before it. A trip outside that window is searched again within 4 mV. The window's ends
+are decided only when the bisection closes on one of them, and at a trim code of 32 the trip
+before the trim is the one after it. At typical, where the corner is the trim's own supply and
+temperature, one ngspice session serves the trim and both trips. A sample then takes 11 to 14
+decisions. The trim step bench (`sarbench/trim_step.py`) searches the trips at TRIM = 0 and 63 at
+27 C first, within 1.28 mV of where the design step puts them, and those at -40 and 125 C
+within 0.64 mV of the trips at 27 C.
+
 ## Model
 
 `model/sar_afe_model.sv` is a real-number model of the analog top, sar_afe, which runs with the
@@ -218,8 +230,8 @@ the model, and prints the largest difference as `agreement_lsb`. The model conve
 tone (409 cycles in 4096 points, coherent at 10 kS/s) at -1 dBFS with a fixed seed for the SNDR,
 and finds all 255 transitions by bisection with its noise off. The record goes to
 `transitions.csv` in the run's folder, and the DNL, INL and missing codes are printed. The block
-simulations run side by side, then the four pairs of transistor conversions, and a run takes
-about 2.5 minutes a corner on an idle machine.
+simulations and the four pairs of transistor conversions share four ngspice threads, and a run
+takes up to about 3 minutes a corner on an idle machine.
 
 ```
 signoff sim signoff/sar_adc.toml model --corner tt

@@ -24,10 +24,10 @@ resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capa
 | the same at TRIM = 32, logic as transistors | at most 1 LSB | 0.56 LSB | | | sch + ext |
 | gain error before endpoint correction | | 1.6% | 1.6% | 2.4% | sch + ext |
 | held-value error, pedestal and droop until the last decision | at most 2 mV | 0.35 mV | 0.21 mV | 0.60 mV | sch + ext |
-| comparator offset after trim, worst of 20 mismatch samples | at most 0.5 LSB | 0.083 LSB | 0.083 LSB | 0.097 LSB | sch + ext |
-| comparator offset before trim, 20 mismatch samples | | -0.25 to 0.04 LSB | -0.25 to 0.07 LSB | -0.28 to -0.01 LSB | sch + ext |
+| comparator offset after trim, worst of 20 mismatch samples | at most 0.5 LSB | 0.090 LSB | 0.081 LSB | 0.098 LSB | sch + ext |
+| comparator offset before trim, 20 mismatch samples | | -0.24 to 0.04 LSB | -0.27 to 0.06 LSB | -0.26 to -0.004 LSB | sch + ext |
 | trim step, at -40, 27 and 125 C | 0.6 to 1.0 mV | 0.795 to 0.802 mV | 0.794 to 0.801 mV | 0.797 to 0.804 mV | sch + ext |
-| trim step drift from its 27 C value | at most 7% | 0.65% | 0.62% | 0.59% | sch + ext |
+| trim step drift from its 27 C value | at most 7% | 0.67% | 0.56% | 0.67% | sch + ext |
 | DNL at the major carries, forced in test mode | at most 0.5 LSB | 0.118 LSB | 0.100 LSB | 0.142 LSB | sch + ext |
 | the same, worst of 20 mismatch samples | at most 0.5 LSB | 0.158 LSB | | | sch + ext |
 | bias start-up, within 2% after the supply ramp | at most 50 us | 10.2 us | 12.4 us | 10.0 us | sch |
@@ -132,13 +132,14 @@ or 63 means that the offset lies beyond the trim's reach, and the part fails. Th
 
 ## Power
 
-At 1.8 V, 27 C, typical and 10 kS/s the converter draws 4.84 uW in all, 4.12 uW from VDD and
+At 1.8 V, 27 C, typical and 10 kS/s the converter draws 4.64 uW in all, 3.93 uW from VDD and
 0.72 uW from VREF, against the 12 uW of the specification (sch + ext, with the logic as
-transistors). The figure is the mean of three whole frames, run side by side, that convert 0.3,
-0.6 and 0.9 V, and it includes the bias, the preamp, the threshold ladder, the DAC's switching
-and the logic. Most of the power is static. The preamp's tail and the bias draw about 1.75 uA
-from VDD whether the converter converts or not, and the ladder draws 0.55 uA from VREF, so the
-power hardly changes with the input (4.81 to 4.86 uW).
+transistors). The figure is the mean of three frames, run side by side, that convert 0.3, 0.6
+and 0.9 V, and it includes the bias, the preamp, the threshold ladder, the DAC's switching and
+the logic. Each run simulates the conversion and four idle clock cycles after it, and counts the
+rest of the 100 us frame as repeats of those cycles. Most of the power is static. Between
+conversions the converter draws 4.30 uW, mostly the preamp's tail and the bias from VDD and the
+ladder's 0.55 uA from VREF, so the power hardly changes with the input (4.61 to 4.66 uW).
 
 ## Layout
 

@@ -1,4 +1,4 @@
-# convert_tt ran out of time in CI, and CI stays above 30 minutes
+# convert_tt ran out of time in CI, and CI took over 30 minutes
 
 ## What was seen
 The first CI run with the model bench (2026-12-25, started 13:20) ended in SIGNOFF FAIL after 57.5 minutes. The conversion_typical row had no value: convert_tt, one ngspice run of all eight inputs with the synthesised logic as transistors, had not finished after signoff's 30 minutes per run. Every other row was met, and the three faults were caught, but the faults alone took 19 minutes.
@@ -9,8 +9,9 @@ The deck converts eight inputs in 128 us of transient with reltol 1e-4, which th
 ## Fix
 The eight inputs of convert_tt, convert and the model bench now run as four decks of two frames each, side by side, each one ngspice thread in a folder of its own (`sarbench/adc.py`). A pair took 7 minutes of CPU at tt, and the codes are the same as in the single run (2, 37, 73, 110, 145, 182, 218 and 253 at tt with the synthesised logic). Power runs three one-frame conversions of 0.3, 0.6 and 0.9 V side by side and prints their mean, 4.84 uW at tt against 4.89 uW from one run of three frames of 0.3 V. The model bench runs its block simulations side by side, which took it to 2.3 minutes at tt. The trim benches search narrower windows (the trip after trim within 4 mV at 40 uV, the trip before trim within 4 mV at 200 uV, the trim step's trips within 4 mV at 20 uV), which cut a trim run from about 27 to 24 decisions. The offset row on 20 samples at ff_hot gave 0.0967 LSB at worst against 0.095 LSB before.
 
-## CI time, still open
-The fix made CI green, but not fast enough. Three CI runs on a clean clone were made on 2026-12-25:
+## CI time
+
+The fix made CI green, but not fast enough. Seven CI runs on a clean clone were made on 2026-12-25:
 
 | run | what changed | wall time | user CPU | verdict |
 |---|---|---|---|---|
@@ -19,8 +20,45 @@ The fix made CI green, but not fast enough. Three CI runs on a clean clone were 
 | 3 | power as six half-frame runs, the trim step's temperatures side by side, the core's sign-off beside the converter's | 41.0 min | 297 min | PASS, both configurations |
 | 4 | the changes of run 3 taken back | 36.7 min | 256 min | PASS, both configurations |
 | 5 | convert and convert_tt print through one function, no change to any simulation | 35.2 min | 243 min | PASS, both configurations |
+| 6 | fewer decisions in the trip searches, convert in one thread, the model in three | 34.0 min | 211 min | PASS, both configurations |
+| 7 | power from four guarded idle cycles, convert_tt frames of 12 us, the model in four threads | 28.2 min | 195 min | PASS, both configurations |
 
-Run 3 was slower than run 2, because more processes than cores ran at once and each did less work per second. Its changes were taken back, and run 4 confirmed the state of run 2. The wall time is set by the CPU that the simulations need. About 250 CPU minutes on 8 cores cannot finish in less than 31 minutes, and the faults then take about 5 more. The 60 runs of the offset row are about 40% of it, the trim step and the converter runs with the logic as transistors most of the rest. Reaching 30 minutes needs about a quarter less simulation, most of it in the trim search's decisions. This stands in the pending list.
+Run 3 was slower than run 2, because more processes than cores ran at once and each did less
+work per second. On this machine eight copies of the test-mode decision deck run at once take
+1.35 times the CPU of one alone, and sixteen take twice as much, so a bench's threads beyond the
+cores it was given cost CPU, not only wall time. The large decks with the logic as transistors
+suffer most: convert took 270 s alone at tt and about 520 s in CI.
+
+Run 6 cut the simulation that the benches ask for, without changing what they measure:
+- A bisection decides the ends of its window only when it closes on one of them (`trip_point` in
+  `sarbench/trim.py`), and every trip is searched first in a narrow window where it is expected,
+  with the wide window as a retry.
+- The trim bench reuses its trim session at typical, and at a trim code of 32 the trip before the
+  trim is the one after it. A trim run fell from 24 decisions to 11 to 14.
+- The trim step searches -40 and 125 C near its trips at 27 C, 38 decisions a corner instead of 66.
+- convert runs its four pairs in one thread, and the model shares three threads between its block
+  simulations and its conversions.
+
+The offset row on 20 samples at ff_hot read 0.0981 LSB at worst against 0.0967 LSB, on the new
+grid of trip inputs. Run 6 ended after 34.0 minutes, because power now started at 17 minutes and
+ran alone for the last 8 minutes of the sign-off, and the model fault, run two corners at a time,
+took 5.6 minutes with three threads a corner.
+
+Run 7 took the rest:
+- Power simulates each frame to 22 us and counts its last 84 us as 21 times four guarded idle
+  cycles (design note "Power: idle cycles without the time-step guard"), which also removes the
+  numerical scatter of the unguarded idle cycles. The figure moved from 4.84 to 4.64 uW.
+- convert_tt.sp converts one input every 12 us instead of 16 us (START 1 us into each frame), so
+  a pair of frames is 25 us of transient instead of 32 us. The codes and a at tt are the same
+  (2, 37, 73, 110, 145, 182, 218 and 253, a = 0.97756), and convert at ff_hot and the model at
+  ss_cold gave the same codes and SNDR as in run 5.
+- The model bench shares four threads, with its longest block simulation first. The model fault
+  took 3.9 minutes.
+
+The sign-off of sar_adc took 23.7 minutes in run 7, and the whole of `.ci/run` 28.2 minutes. The
+first 14 minutes are the trim runs beside convert_tt and convert. After that power, the three
+model runs, the trim step and the flow run at once, with more threads than cores.
 
 ## How it was shown
-`signoff sim signoff/sar_adc.toml convert_tt --corner tt`, `... power --corner tt`, `... model --corner tt`, `... trim --corner ff_hot` (20 samples) and `... trim_step --corner ss_cold`, each with its own `--out`, on the schematic of comparator, bias, ladder and logic with the drawn core's extraction, and the CI run on a clean clone that followed.
+
+`signoff sim signoff/sar_adc.toml convert_tt --corner tt`, `... power --corner tt`, `... model --corner tt`, `... trim --corner ff_hot` (20 samples) and `... trim_step --corner ss_cold`, each with its own `--out`, on the schematic of comparator, bias, ladder and logic with the drawn core's extraction, and the CI run on a clean clone that followed. For runs 6 and 7: `signoff sim` of trim at tt and ff_hot (20 samples each), trim_step, model, convert and power at tt, convert_tt at tt, convert at ff_hot and model at ss_cold, then the CI runs on commits cf9f136 and 89ba7d5. The scaling of the decision deck was measured with 1, 8 and 16 copies of one tt sample's deck run at once.

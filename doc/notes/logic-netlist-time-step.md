@@ -38,3 +38,9 @@ in that run.
 Scratch copies of the convert_tt deck that signoff had written for the tt corner, shortened to
 12 us and with `wrdata` of the logic nets, were run with ngspice in batch mode with and without
 the extra corners. They are not kept.
+
+## Later
+
+The frame of convert_tt is now 12 us, and its guard covers all 12 rising CLK edges of it. The power
+bench's guard covers the first 22 edges of each frame, through the four idle cycles that the bench
+integrates (design note "Power: idle cycles without the time-step guard").
