@@ -6,6 +6,7 @@ hands over. The comparator noise is an estimate from .noise, since ngspice devic
 in transient, and every output that depends on it says so.
 """
 
+import os
 import shutil
 import subprocess
 import sys
@@ -41,7 +42,10 @@ DECISION_AFTER_HOLD = 0.5e-6
 # the trip at mid-scale trim is searched within 2.56 mV of VREF/2, and again within 10 mV
 OFFSET_WINDOW, OFFSET_WIDE = 2.56e-3, 10e-3
 # block simulations and transistor conversions share this many ngspice threads
-WORKERS = 4
+WORKERS = 5
+# The model bench starts among the last runs of a sign-off, beside power, whose single runs are
+# longer, so its simulations run at a lower priority and take the cores that power leaves.
+NICENESS = 10
 
 
 def submit_blocks(corner, pool):
@@ -155,6 +159,7 @@ def read_codes(path, count):
 def main():
     try:
         corner = Corner()
+        os.nice(NICENESS)
         with ThreadPoolExecutor(WORKERS) as pool:
             # the conversions are queued behind the block simulations and run as threads free up
             blocks = submit_blocks(corner, pool)
