@@ -141,7 +141,7 @@ core's capacitance-only extraction, unless a row says otherwise.
      - Output offset storage removes the preamp's own offset and drift. The offset budget is
        worked at 3 sigma for the worst of 40 drifting samples.
      - The offset row on 20 mismatch samples at tt, ss_cold and ff_hot: worst 0.090, 0.081 and
-       0.098 LSB after trim (CI run on commit 89ba7d5). The comparator record, drift of the trip point from 1.8 V, 27 C
+       0.098 LSB after trim (CI run on commit eb40f49). The comparator record, drift of the trip point from 1.8 V, 27 C
        to ff_hot and ss_cold on 20 samples: sigma 0.054 and 0.058 mV, worst -0.215 mV, against
        0.4 mV sigma in the budget.
    * - AR3

@@ -62,7 +62,7 @@ benches. The mismatch rows take 20 samples at each corner shown.
 | setup_slack_fast, hold_slack_fast, ff cells at -40 C and 1.95 V with minimum RC, 5% derate | at least 0 ns | 198.77, 0.109 ns | | | flow | layout |
 
 The figures come from the last CI run of `.ci/run` on a clean clone made on 2026-12-25 (SIGNOFF PASS
-for both configurations, 28.2 minutes on 8 cores, commit 89ba7d5), read from its `build/signoff/sar_adc/spec` and `build/signoff/sar_core/spec`
+for both configurations, 29.3 minutes on 8 cores, commit eb40f49), read from its `build/signoff/sar_adc/spec` and `build/signoff/sar_core/spec`
 folders. The conversion codes at tt are 2, 37, 73, 110, 145, 182, 218 and 253 for the inputs
 centred on codes 4, 39, 74, 110, 145, 181, 216 and 251, the same with the logic as transistors
 (convert_tt, TRIM = 32) and as RTL (convert, after the production trim). The offset before trim
@@ -230,8 +230,8 @@ the model, and prints the largest difference as `agreement_lsb`. The model conve
 tone (409 cycles in 4096 points, coherent at 10 kS/s) at -1 dBFS with a fixed seed for the SNDR,
 and finds all 255 transitions by bisection with its noise off. The record goes to
 `transitions.csv` in the run's folder, and the DNL, INL and missing codes are printed. The block
-simulations and the four pairs of transistor conversions share four ngspice threads, and a run
-takes up to about 3 minutes a corner on an idle machine.
+simulations and the four pairs of transistor conversions share five ngspice threads, at a lower
+priority than the benches beside them, and a run took 94 s at tt on an idle machine.
 
 ```
 signoff sim signoff/sar_adc.toml model --corner tt

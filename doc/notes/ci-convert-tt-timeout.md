@@ -11,7 +11,7 @@ The eight inputs of convert_tt, convert and the model bench now run as four deck
 
 ## CI time
 
-The fix made CI green, but not fast enough. Seven CI runs on a clean clone were made on 2026-12-25:
+The fix made CI green, but not fast enough. Nine CI runs on a clean clone were made on 2026-12-25:
 
 | run | what changed | wall time | user CPU | verdict |
 |---|---|---|---|---|
@@ -22,6 +22,8 @@ The fix made CI green, but not fast enough. Seven CI runs on a clean clone were 
 | 5 | convert and convert_tt print through one function, no change to any simulation | 35.2 min | 243 min | PASS, both configurations |
 | 6 | fewer decisions in the trip searches, convert in one thread, the model in three | 34.0 min | 211 min | PASS, both configurations |
 | 7 | power from four guarded idle cycles, convert_tt frames of 12 us, the model in four threads | 28.2 min | 195 min | PASS, both configurations |
+| 8 | documents only | 31.7 min | 208 min | PASS, both configurations |
+| 9 | the model in five threads at a lower priority | 29.3 min | 203 min | PASS, both configurations |
 
 Run 3 was slower than run 2, because more processes than cores ran at once and each did less
 work per second. On this machine eight copies of the test-mode decision deck run at once take
@@ -59,6 +61,20 @@ The sign-off of sar_adc took 23.7 minutes in run 7, and the whole of `.ci/run` 2
 first 14 minutes are the trim runs beside convert_tt and convert. After that power, the three
 model runs, the trim step and the flow run at once, with more threads than cores.
 
+Run 8 made the same simulations as run 7 and took 31.7 minutes. Every run in it was slower (convert
+took 650 to 680 s against 520 to 550 s), so the machine itself ran slower, and the 30 minutes
+were missed by the spread between runs. Power was again the last run, 9 minutes after it started,
+because the model runs beside it took most of the cores. In run 9 the model bench runs its
+simulations at a lower priority (niceness 10) in five threads, so that power's three runs take the
+cores first. Power then ended 5 minutes after it started and the models 2 minutes after it. Run 9
+gave the same figures as run 7 and took 29.3 minutes, with convert at 585 s. The faults took
+4.5 minutes, because signoff runs the model fault's three corners two at a time.
+
+CI therefore meets the 30 minutes, but by less than the spread between runs on this machine. The
+largest items left are convert_tt (27 minutes of CPU on an idle machine with 16 us frames, and
+11% fewer time points with 12 us frames), the 60 trim runs,
+and the model bench, whose three runs are also made again by the model fault.
+
 ## How it was shown
 
-`signoff sim signoff/sar_adc.toml convert_tt --corner tt`, `... power --corner tt`, `... model --corner tt`, `... trim --corner ff_hot` (20 samples) and `... trim_step --corner ss_cold`, each with its own `--out`, on the schematic of comparator, bias, ladder and logic with the drawn core's extraction, and the CI run on a clean clone that followed. For runs 6 and 7: `signoff sim` of trim at tt and ff_hot (20 samples each), trim_step, model, convert and power at tt, convert_tt at tt, convert at ff_hot and model at ss_cold, then the CI runs on commits cf9f136 and 89ba7d5. The scaling of the decision deck was measured with 1, 8 and 16 copies of one tt sample's deck run at once.
+`signoff sim signoff/sar_adc.toml convert_tt --corner tt`, `... power --corner tt`, `... model --corner tt`, `... trim --corner ff_hot` (20 samples) and `... trim_step --corner ss_cold`, each with its own `--out`, on the schematic of comparator, bias, ladder and logic with the drawn core's extraction, and the CI run on a clean clone that followed. For runs 6 and 7: `signoff sim` of trim at tt and ff_hot (20 samples each), trim_step, model, convert and power at tt, convert_tt at tt, convert at ff_hot and model at ss_cold, then the CI runs on commits cf9f136 and 89ba7d5. For runs 8 and 9: the CI runs on commits 38ef41e and eb40f49, and `signoff sim` of the model at tt before run 9. The scaling of the decision deck was measured with 1, 8 and 16 copies of one tt sample's deck run at once.
