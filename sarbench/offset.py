@@ -103,12 +103,13 @@ def main(argv=sys.argv[1:]):
         corner = Corner()
         centre = corner.vref / 2
         trim_header = corner.header_at(TRIM_VDD, TRIM_TEMP)
+        at_trim_conditions = trim_header == corner.header
         with TestMode(corner, "trim", trim_header) as trimmer:
             code = trim_search(trimmer, corner, args.decisions)
-            if trim_header == corner.header:
+            if at_trim_conditions:
                 after, before = corner_offsets(trimmer, code, centre)
             decisions = trimmer.batches - 1
-        if trim_header != corner.header:
+        if not at_trim_conditions:
             with TestMode(corner, "corner", corner.header) as tester:
                 after, before = corner_offsets(tester, code, centre)
                 decisions += tester.batches - 1

@@ -7,7 +7,7 @@ outside its window is searched again within 4 mV of the same centre.
 
 import sys
 
-from sarbench.offset import NOMINAL_STEP, TestMode
+from sarbench.offset import NOMINAL_STEP, WIDE_WINDOW, TestMode
 from sarbench.spice import Corner, SimulationError
 from sarbench.trim import TRIM_CODES, TRIM_MID, trip_near
 
@@ -17,7 +17,6 @@ CODES = (0, TRIM_CODES - 1)
 RESOLUTION = 20e-6
 REFERENCE_WINDOW = 1.28e-3
 DRIFT_WINDOW = 0.64e-3
-WIDE_WINDOW = 4e-3
 
 
 def trips_at(corner, temp, expected, window):

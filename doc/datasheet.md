@@ -173,10 +173,10 @@ specification is met. Each stands in the project's pending list with its figures
 
 ## How the figures were made
 
-Every figure above comes from the last CI run of `.ci/run` on a clean clone on 2026-12-25, in which
-both configurations, `signoff/sar_adc.toml` and `signoff/sar_core.toml`, gave SIGNOFF PASS. The
-plots were drawn by `scripts/datasheet_plots.py` from the model records of that run
-(`make datasheet-plots MODEL_SPEC=...`). The noise estimate comes from `.noise`, and the
+Every figure above comes from the CI run of `.ci/run` on a clean clone of commit eb40f49 on
+2026-12-25, in which both configurations, `signoff/sar_adc.toml` and `signoff/sar_core.toml`, gave
+SIGNOFF PASS. The plots were drawn by `scripts/datasheet_plots.py` from the model records of the
+CI run on commit 89ba7d5, whose figures are the same (`make datasheet-plots MODEL_SPEC=...`). The noise estimate comes from `.noise`, and the
 figures that depend on it (SNDR, ENOB) are estimates. Block characterisation records outside CI
 (the comparator, the sampler sweep and the crossings of process, supply, temperature and
 passives) are in the comparator, sampler and crossings records under doc/.
