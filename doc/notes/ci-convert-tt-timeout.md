@@ -11,7 +11,7 @@ The eight inputs of convert_tt, convert and the model bench now run as four deck
 
 ## CI time
 
-The fix made CI green, but not fast enough. Ten CI runs on a clean clone were made on 2026-12-25:
+The fix made CI green, but not fast enough. Eleven CI runs on a clean clone were made on 2026-12-25:
 
 | run | what changed | wall time | user CPU | verdict |
 |---|---|---|---|---|
@@ -25,6 +25,7 @@ The fix made CI green, but not fast enough. Ten CI runs on a clean clone were ma
 | 8 | documents only | 31.7 min | 208 min | PASS, both configurations |
 | 9 | the model in five threads at a lower priority | 29.3 min | 203 min | PASS, both configurations |
 | 10 | documents only | 27.2 min | 191 min | PASS, both configurations |
+| 11 | one constant shared between the trim benches, no change to any simulation | 23.4 min | 170 min | PASS, both configurations |
 
 Run 3 was slower than run 2, because more processes than cores ran at once and each did less
 work per second. On this machine eight copies of the test-mode decision deck run at once take
@@ -71,13 +72,13 @@ cores first. Power then ended 5 minutes after it started and the models 2 minute
 gave the same figures as run 7 and took 29.3 minutes, with convert at 585 s. The faults took
 4.5 minutes, because signoff runs the model fault's three corners two at a time.
 
-Run 10, on the documents that followed, took 27.2 minutes. CI therefore meets the 30 minutes in
-runs 7, 9 and 10, and the spread between runs on this machine, 27 to 32 minutes, is larger than
-the margin. The
+Run 10, on the documents that followed, took 27.2 minutes, and run 11, on the same simulations,
+23.4 minutes. CI therefore meets the 30 minutes in runs 7, 9, 10 and 11, and the spread between
+runs of the same simulations on this machine, 23 to 32 minutes, is larger than the margin. The
 largest items left are convert_tt (27 minutes of CPU on an idle machine with 16 us frames, and
 11% fewer time points with 12 us frames), the 60 trim runs,
 and the model bench, whose three runs are also made again by the model fault.
 
 ## How it was shown
 
-`signoff sim signoff/sar_adc.toml convert_tt --corner tt`, `... power --corner tt`, `... model --corner tt`, `... trim --corner ff_hot` (20 samples) and `... trim_step --corner ss_cold`, each with its own `--out`, on the schematic of comparator, bias, ladder and logic with the drawn core's extraction, and the CI run on a clean clone that followed. For runs 6 and 7: `signoff sim` of trim at tt and ff_hot (20 samples each), trim_step, model, convert and power at tt, convert_tt at tt, convert at ff_hot and model at ss_cold, then the CI runs on commits cf9f136 and 89ba7d5. For runs 8 to 10: the CI runs on commits 38ef41e, eb40f49 and 1833d0b, and `signoff sim` of the model at tt before run 9. The scaling of the decision deck was measured with 1, 8 and 16 copies of one tt sample's deck run at once.
+`signoff sim signoff/sar_adc.toml convert_tt --corner tt`, `... power --corner tt`, `... model --corner tt`, `... trim --corner ff_hot` (20 samples) and `... trim_step --corner ss_cold`, each with its own `--out`, on the schematic of comparator, bias, ladder and logic with the drawn core's extraction, and the CI run on a clean clone that followed. For runs 6 and 7: `signoff sim` of trim at tt and ff_hot (20 samples each), trim_step, model, convert and power at tt, convert_tt at tt, convert at ff_hot and model at ss_cold, then the CI runs on commits cf9f136 and 89ba7d5. For runs 8 to 11: the CI runs on commits 38ef41e, eb40f49, 1833d0b and 46629ee, and `signoff sim` of the model at tt before run 9. The scaling of the decision deck was measured with 1, 8 and 16 copies of one tt sample's deck run at once.
