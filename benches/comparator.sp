@@ -31,19 +31,16 @@ RCMPCLK CMPCLKS CMPCLK 2k
 
 Xthreshold VREF VTH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sar_threshold
 Xbias VBP VDD 0 sar_bias
-Xpreamp TOP VTH SAMPLE OUTP OUTN VBP VDD 0 sar_preamp
-Xlatch OUTP OUTN CMPCLK SAMPLE DEC VDD 0 sar_latch
+Xcomparator TOP VTH SAMPLE CMPCLK VBP DEC VDD 0 sar_comparator
 CWIRE_TOP TOP 0 2f ; estimated wire load, core to preamp
 CWIRE_VTH VTH 0 5f ; estimated wire load, threshold to preamp
 CWIRE_VBP VBP 0 5f ; estimated wire load, bias to preamp tail
-CWIRE_OUTP OUTP 0 2f ; estimated wire load, preamp to latch
-CWIRE_OUTN OUTN 0 2f ; estimated wire load, preamp to latch
 CDEC DEC 0 15f
 
 * bias in its live state, and every decision from DEC = 0
 .nodeset v(VBP)={vdd-1} v(xbias.vbn)=0.5 v(xbias.started)={vdd}
-.nodeset v(xlatch.hold)=0 v(xlatch.holdb)={vdd}
-.ic v(xlatch.hold)=0 v(xlatch.holdb)={vdd}
+.nodeset v(xcomparator.xlatch.hold)=0 v(xcomparator.xlatch.holdb)={vdd}
+.ic v(xcomparator.xlatch.hold)=0 v(xcomparator.xlatch.holdb)={vdd}
 
 * The default reltol lets the long steps of the hold sequence move the stored offset by
 * 0.3 mV at the input. With 1e-4 the trip point matches a run at 50 ps steps throughout.
@@ -55,16 +52,16 @@ option sparse
 
 * bias point while tracking
 op
-let tail_ua = @m.xpreamp.xtail1.msky130_fd_pr__pfet_01v8[id]*5e6
+let tail_ua = @m.xcomparator.xpreamp.xtail1.msky130_fd_pr__pfet_01v8[id]*5e6
 if tail_ua < 0.2
   echo "comparator: no tail current at the operating point, the bias is off"
   quit 1
 end
-let headroom_v = v(VDD) - v(xpreamp.tail)
-let pair_vsd = v(xpreamp.tail) - v(xpreamp.casp)
-let cascode_vsd = v(xpreamp.casp) - v(xpreamp.dp)
-let output_cm_v = v(xpreamp.cm)
-let reset_level_v = v(xpreamp.mid)
+let headroom_v = v(VDD) - v(xcomparator.xpreamp.tail)
+let pair_vsd = v(xcomparator.xpreamp.tail) - v(xcomparator.xpreamp.casp)
+let cascode_vsd = v(xcomparator.xpreamp.casp) - v(xcomparator.xpreamp.dp)
+let output_cm_v = v(xcomparator.xpreamp.cm)
+let reset_level_v = v(xcomparator.xpreamp.mid)
 echo "tail_ua = $&tail_ua"
 echo "headroom_v = $&headroom_v"
 echo "pair_vsd = $&pair_vsd"
@@ -85,7 +82,7 @@ alter VHOLD dc = -$vfull
 alter VTOP dc = $vth0
 alter VTOP ac = 1
 ac dec 20 1k 1g
-let gain_curve = mag((v(OUTP) - v(OUTN))/(v(TOP) - v(VTH)))
+let gain_curve = mag((v(xcomparator.outp) - v(xcomparator.outn))/(v(TOP) - v(VTH)))
 let gain = vecmax(gain_curve)
 let corner_level = gain/sqrt(2)
 let f3db = -1
@@ -103,7 +100,7 @@ alter VTOP ac = 0
 * trip point, by bisection on single decisions, each from a fresh hold
 * Each decision must be resolved by the end of the guarded window, because one still
 * balanced there would be finished on long steps and decided by integration error.
-save v(DEC) v(xlatch.seta) v(xlatch.setb)
+save v(DEC) v(xcomparator.xlatch.seta) v(xcomparator.xlatch.setb)
 set low = -0.02
 set high = 0.02
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12
@@ -113,7 +110,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   alter VTOP dc = $&vin
   tran 10n 1.021u
   let last = length(time) - 1
-  let apart = abs(v(xlatch.seta)[last] - v(xlatch.setb)[last])
+  let apart = abs(v(xcomparator.xlatch.seta)[last] - v(xcomparator.xlatch.setb)[last])
   if apart < $vhalf
     echo "comparator: decision $k at $mid V unresolved 20 ns after CMPCLK"
     quit 1
@@ -140,7 +137,7 @@ let vin = $vth0 + trip + 0.47m
 set vin = "$&vin"
 
 * one decision 0.1 LSB above the trip, with the phase sequence and VTH
-save v(DEC) v(CMPCLK) v(SAMPLE) v(VTH) v(xpreamp.rst_on) v(xpreamp.s2) v(xpreamp.join_on)
+save v(DEC) v(CMPCLK) v(SAMPLE) v(VTH) v(xcomparator.xpreamp.rst_on) v(xcomparator.xpreamp.s2) v(xcomparator.xpreamp.join_on)
 alter VTOP dc = $vin
 tran 10n 1.021u
 let last = length(time) - 1
@@ -149,9 +146,9 @@ if v(DEC)[last] < $vhalf
   quit 1
 end
 meas tran t_sample when v(SAMPLE)=$vhalf fall=1
-meas tran t_reset when v(xpreamp.rst_on)=$vhalf fall=1
-meas tran t_leave when v(xpreamp.s2)=$vhalf fall=1
-meas tran t_join when v(xpreamp.join_on)=$vhalf rise=1
+meas tran t_reset when v(xcomparator.xpreamp.rst_on)=$vhalf fall=1
+meas tran t_leave when v(xcomparator.xpreamp.s2)=$vhalf fall=1
+meas tran t_join when v(xcomparator.xpreamp.join_on)=$vhalf rise=1
 meas tran t_clock when v(CMPCLK)=$vhalf rise=1
 meas tran t_dec when v(DEC)=$vhalf rise=1
 meas tran vth_track find v(VTH) at=0.49u

@@ -32,13 +32,10 @@ RCMPCLK 0 CMPCLK 2k
 
 Xthreshold VREF VTH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sar_threshold
 Xbias VBP VDD 0 sar_bias
-Xpreamp TOP VTH SAMPLE OUTP OUTN VBP VDD 0 sar_preamp
-Xlatch OUTP OUTN CMPCLK SAMPLE DEC VDD 0 sar_latch
+Xcomparator TOP VTH SAMPLE CMPCLK VBP DEC VDD 0 sar_comparator
 CWIRE_TOP TOP 0 2f ; estimated wire load
 CWIRE_VTH VTH 0 5f ; estimated wire load
 CWIRE_VBP VBP 0 5f ; estimated wire load
-CWIRE_OUTP OUTP 0 2f ; estimated wire load
-CWIRE_OUTN OUTN 0 2f ; estimated wire load
 CDEC DEC 0 15f
 
 .nodeset v(VBP)={vdd-1}

@@ -33,13 +33,10 @@ RCMPCLK CMPCLKS CMPCLK 2k
 
 Xthreshold VREF VTH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sar_threshold
 Xbias VBP VDD 0 sar_bias
-Xpreamp TOP VTH SAMPLE OUTP OUTN VBP VDD 0 sar_preamp
-Xlatch OUTP OUTN CMPCLK SAMPLE DEC VDD 0 sar_latch
+Xcomparator TOP VTH SAMPLE CMPCLK VBP DEC VDD 0 sar_comparator
 CWIRE_TOP TOP 0 2f ; estimated wire load
 CWIRE_VTH VTH 0 5f ; estimated wire load
 CWIRE_VBP VBP 0 5f ; estimated wire load
-CWIRE_OUTP OUTP 0 2f ; estimated wire load
-CWIRE_OUTN OUTN 0 2f ; estimated wire load
 CDEC DEC 0 15f
 
 .nodeset v(VBP)={vdd-1}
@@ -86,9 +83,9 @@ foreach case 1 2 3 4
   reset
 
   * Device currents saved before a reset come back as zeros, so the list is made after it.
-  save v(VDD) v(VTH) v(TOP) v(OUTP) v(OUTN) v(DEC)
-  save @m.xpreamp.xrspn.msky130_fd_pr__nfet_01v8[id] @m.xpreamp.xrsnn.msky130_fd_pr__nfet_01v8[id]
-  save @m.xpreamp.xrspp.msky130_fd_pr__pfet_01v8[id] @m.xpreamp.xrsnp.msky130_fd_pr__pfet_01v8[id]
+  save v(VDD) v(VTH) v(TOP) v(xcomparator.outp) v(xcomparator.outn) v(DEC)
+  save @m.xcomparator.xpreamp.xrspn.msky130_fd_pr__nfet_01v8[id] @m.xcomparator.xpreamp.xrsnn.msky130_fd_pr__nfet_01v8[id]
+  save @m.xcomparator.xpreamp.xrspp.msky130_fd_pr__pfet_01v8[id] @m.xcomparator.xpreamp.xrsnp.msky130_fd_pr__pfet_01v8[id]
   tran 2n $tstop
 
   * latch-input difference 5 us into the hold, at the next decision after the return to VTH,
@@ -96,7 +93,7 @@ foreach case 1 2 3 4
   * The preamp takes microseconds to settle at ss_cold, after the join as after a rail, so the
   * stored offset is read 5 us after each. VTH recovers slowly too, so the input difference is taken from
   * V(TOP) - V(VTH) at each instant.
-  let diff = v(OUTP) - v(OUTN)
+  let diff = v(xcomparator.outp) - v(xcomparator.outn)
   let input = v(TOP) - v(VTH)
   let d_hold = 1e3
   let d_return = 1e3
@@ -122,10 +119,10 @@ foreach case 1 2 3 4
   meas tran dec_level find v(DEC) at=7.45u
 
   * excursion and reset switch currents from the hold to the next decision after the return
-  let i_pn = abs(@m.xpreamp.xrspn.msky130_fd_pr__nfet_01v8[id])
-  let i_nn = abs(@m.xpreamp.xrsnn.msky130_fd_pr__nfet_01v8[id])
-  let i_pp = abs(@m.xpreamp.xrspp.msky130_fd_pr__pfet_01v8[id])
-  let i_np = abs(@m.xpreamp.xrsnp.msky130_fd_pr__pfet_01v8[id])
+  let i_pn = abs(@m.xcomparator.xpreamp.xrspn.msky130_fd_pr__nfet_01v8[id])
+  let i_nn = abs(@m.xcomparator.xpreamp.xrsnn.msky130_fd_pr__nfet_01v8[id])
+  let i_pp = abs(@m.xcomparator.xpreamp.xrspp.msky130_fd_pr__pfet_01v8[id])
+  let i_np = abs(@m.xcomparator.xpreamp.xrsnp.msky130_fd_pr__pfet_01v8[id])
   let outp_min = -1e3
   let outp_max = -1e3
   let outn_min = -1e3
@@ -134,10 +131,10 @@ foreach case 1 2 3 4
   let inn = -1
   let ipp = -1
   let inp = -1
-  meas tran outp_min min v(OUTP) from=1.6u to=$tnext
-  meas tran outp_max max v(OUTP) from=1.6u to=$tnext
-  meas tran outn_min min v(OUTN) from=1.6u to=$tnext
-  meas tran outn_max max v(OUTN) from=1.6u to=$tnext
+  meas tran outp_min min v(xcomparator.outp) from=1.6u to=$tnext
+  meas tran outp_max max v(xcomparator.outp) from=1.6u to=$tnext
+  meas tran outn_min min v(xcomparator.outn) from=1.6u to=$tnext
+  meas tran outn_max max v(xcomparator.outn) from=1.6u to=$tnext
   meas tran ipn max i_pn from=1.6u to=$tnext
   meas tran inn max i_nn from=1.6u to=$tnext
   meas tran ipp max i_pp from=1.6u to=$tnext

@@ -26,13 +26,10 @@ RCMPCLK 0 CMPCLK 2k
 
 Xthreshold VREF VTH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sar_threshold
 Xbias VBP VDD 0 sar_bias
-Xpreamp TOP VTH SAMPLE OUTP OUTN VBP VDD 0 sar_preamp
-Xlatch OUTP OUTN CMPCLK SAMPLE DEC VDD 0 sar_latch
+Xcomparator TOP VTH SAMPLE CMPCLK VBP DEC VDD 0 sar_comparator
 CWIRE_TOP TOP 0 2f ; estimated wire load
 CWIRE_VTH VTH 0 5f ; estimated wire load
 CWIRE_VBP VBP 0 5f ; estimated wire load
-CWIRE_OUTP OUTP 0 2f ; estimated wire load
-CWIRE_OUTN OUTN 0 2f ; estimated wire load
 CDEC DEC 0 15f
 
 * temperature in C for kT
@@ -58,18 +55,16 @@ set vth0 = "$&level"
 let level = 1.380649e-23*(v(CELSIUS) + 273.15)
 set kt = "$&level"
 alter VTOP dc = $vth0
-noise v(OUTP,OUTN) VTOP dec 20 1k 100G
+noise v(xcomparator.outp,xcomparator.outn) VTOP dec 20 1k 100G
 set stored_v2 = "$&onoise_total"
-noise v(xpreamp.inp,VTH) VTOP dec 20 1k 100G
+noise v(xcomparator.xpreamp.inp,VTH) VTOP dec 20 1k 100G
 set inp_v2 = "$&onoise_total"
 
 * join closed: gain to the latch inputs, their noise, and VTH's own share
 alter VSAMPLE dc = 0
 op
-let tail_ua = abs(@m.xpreamp.xtail1.msky130_fd_pr__pfet_01v8[id])*5e6
-echo "tail_ua = $&tail_ua"
 ac dec 20 1k 10meg
-let response = mag(v(OUTP) - v(OUTN))
+let response = mag(v(xcomparator.outp) - v(xcomparator.outn))
 let gain = -1
 meas ac gain find response at=10k
 if gain < 1
@@ -77,7 +72,7 @@ if gain < 1
   quit 1
 end
 set gain = "$&gain"
-noise v(OUTP,OUTN) VTOP dec 20 1k 100G
+noise v(xcomparator.outp,xcomparator.outn) VTOP dec 20 1k 100G
 set preamp_v2 = "$&onoise_total"
 noise v(VTH) VTOP dec 20 1k 100G
 set vth_v2 = "$&onoise_total"

@@ -45,8 +45,8 @@ CDEC DEC 0 15f
 .control
 set num_threads=1
 save v(VDD) v(SAMPLE) v(CMPCLK) v(DEC) v(xafe.vth) v(xafe.top)
-save v(xafe.xpreamp.rst_on) v(xafe.xpreamp.rst_onb) v(xafe.xpreamp.s2)
-save v(xafe.xpreamp.join_on) v(xafe.xpreamp.join_onb)
+save v(xafe.xcomparator.xpreamp.rst_on) v(xafe.xcomparator.xpreamp.rst_onb) v(xafe.xcomparator.xpreamp.s2)
+save v(xafe.xcomparator.xpreamp.join_on) v(xafe.xcomparator.xpreamp.join_onb)
 
 * Switch levels: a gate is taken as off from 10% of VDD inside its off rail, and as starting to
 * conduct once it leaves that rail by 10%. For the switches on VTH, TOP and mid, whose channels
@@ -86,20 +86,20 @@ foreach vin 0 0.6 1.2
 
   * SAMPLE falls
   meas tran t_sample when v(SAMPLE)=$half fall=1
-  meas tran t_rst_n when v(xafe.xpreamp.rst_on)=$low fall=1
-  meas tran t_rst_p when v(xafe.xpreamp.rst_onb)=$high rise=1
-  meas tran t_leave_start when v(xafe.xpreamp.s2)=$high fall=1
-  meas tran t_leave when v(xafe.xpreamp.s2)=$low fall=1
-  meas tran t_join_n when v(xafe.xpreamp.join_on)=$low rise=1
-  meas tran t_join_p when v(xafe.xpreamp.join_onb)=$high fall=1
+  meas tran t_rst_n when v(xafe.xcomparator.xpreamp.rst_on)=$low fall=1
+  meas tran t_rst_p when v(xafe.xcomparator.xpreamp.rst_onb)=$high rise=1
+  meas tran t_leave_start when v(xafe.xcomparator.xpreamp.s2)=$high fall=1
+  meas tran t_leave when v(xafe.xcomparator.xpreamp.s2)=$low fall=1
+  meas tran t_join_n when v(xafe.xcomparator.xpreamp.join_on)=$low rise=1
+  meas tran t_join_p when v(xafe.xcomparator.xpreamp.join_onb)=$high fall=1
 
   * SAMPLE rises
   meas tran t_release when v(SAMPLE)=$half rise=1
-  meas tran t_unjoin_n when v(xafe.xpreamp.join_on)=$low fall=1
-  meas tran t_unjoin_p when v(xafe.xpreamp.join_onb)=$high rise=1
-  meas tran t_back when v(xafe.xpreamp.s2)=$low rise=1
-  meas tran t_close_n when v(xafe.xpreamp.rst_on)=$low rise=1
-  meas tran t_close_p when v(xafe.xpreamp.rst_onb)=$high fall=1
+  meas tran t_unjoin_n when v(xafe.xcomparator.xpreamp.join_on)=$low fall=1
+  meas tran t_unjoin_p when v(xafe.xcomparator.xpreamp.join_onb)=$high rise=1
+  meas tran t_back when v(xafe.xcomparator.xpreamp.s2)=$low rise=1
+  meas tran t_close_n when v(xafe.xcomparator.xpreamp.rst_on)=$low rise=1
+  meas tran t_close_p when v(xafe.xcomparator.xpreamp.rst_onb)=$high fall=1
 
   * VTH before the hold and at the decision instant
   meas tran vth_hold find v(xafe.vth) at=1.45u

@@ -67,16 +67,13 @@ RTRACK TRACKS TRACK 1k
 Xcore VIN TOP SAMPLE BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 VREF VDD 0 sar_core
 Xthreshold VREF VTH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sar_threshold
 Xbias VBP VDD 0 sar_bias
-Xpreamp TOP VTH TRACK OUTP OUTN VBP VDD 0 sar_preamp
-Xlatch OUTP OUTN CMPCLK TRACK DEC VDD 0 sar_latch
+Xcomparator TOP VTH TRACK CMPCLK VBP DEC VDD 0 sar_comparator
 CDEC DEC 0 5f
 
 * wire loads of the analog top
 CWIRE_TOP TOP 0 2f ; estimated wire load, core to preamp
 CWIRE_VTH VTH 0 5f ; estimated wire load, threshold to preamp
 CWIRE_VBP VBP 0 5f ; estimated wire load, bias to preamp tail
-CWIRE_OUTP OUTP 0 2f ; estimated wire load, preamp to latch
-CWIRE_OUTN OUTN 0 2f ; estimated wire load, preamp to latch
 
 .option reltol=1e-4
 .control

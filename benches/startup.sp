@@ -20,9 +20,9 @@ RSAMPLE SAMPLES SAMPLE 1k
 * current probe: the bias alone from VDD
 VBIAS VDD VDDBIAS 0
 Xbias VBP VDDBIAS VSS sar_bias
-Xpre TOP VTH SAMPLE OUTP OUTN VBP VDD VSS sar_preamp
-COUTP OUTP VSS 10f
-COUTN OUTN VSS 10f
+RCMPCLK VSS CMPCLK 1k
+Xcomparator TOP VTH SAMPLE CMPCLK VBP DEC VDD VSS sar_comparator
+CDEC DEC VSS 10f
 CWIRE_VBP VBP VSS 5f
 
 * The nodeset steers the op to the live state. With uic ngspice would also start the

@@ -8,15 +8,11 @@ Xthreshold VREF VTH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS sar_threshold
 
 Xbias VBP VDD VSS sar_bias
 
-Xpreamp TOP VTH SAMPLE OUTP OUTN VBP VDD VSS sar_preamp
-
-Xlatch OUTP OUTN CMPCLK SAMPLE DEC VDD VSS sar_latch
+Xcomparator TOP VTH SAMPLE CMPCLK VBP DEC VDD VSS sar_comparator
 
 * estimated wire loads
 CWIRE_TOP TOP VSS 2f ; estimated wire load, core to preamp
 CWIRE_VTH VTH VSS 5f ; estimated wire load, threshold to preamp
 CWIRE_VBP VBP VSS 5f ; estimated wire load, bias to preamp tail
-CWIRE_OUTP OUTP VSS 2f ; estimated wire load, preamp to latch
-CWIRE_OUTN OUTN VSS 2f ; estimated wire load, preamp to latch
 
 .ends sar_afe
