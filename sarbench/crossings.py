@@ -34,6 +34,11 @@ BLOCKS = (
         "max_error_mv": (None, 2.0),
         "max_pedestal_mv": (None, 0.5),
     }),
+    ("comparator loop", "cmloop_ac", {
+        "phase_margin_deg": (60, None),
+        "gain_margin_db": (10, None),
+        "convert_crossover_mhz": (None, None),
+    }),
     ("comparator", "comparator", {
         "tail_ua": (None, None),
         "headroom_v": (0.2, None),

@@ -100,6 +100,14 @@ XRP6 rp5 rp6 VSS sky130_fd_pr__res_high_po w=0.35 l=217
 XRP7 rp6 rp7 VSS sky130_fd_pr__res_high_po w=0.35 l=217
 XRP8 rp7 cm VSS sky130_fd_pr__res_high_po w=0.35 l=217
 
+* common-mode damping
+* The loads and cascodes take their gates from cm, which closes a common-mode loop with poles
+* at cm and at the outputs. A series RC to VSS makes cm resistive above its zero, so the loop
+* crosses over near 2 MHz with 75 degrees or more. The differential signal never sees it,
+* because cm is an AC ground for the outputs.
+XRDAMP cm cmd VSS sky130_fd_pr__res_high_po w=0.35 l=51 ; about 50 kOhm, sets the loop gain at crossover
+XCDAMP cmd VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; about 2 pF, zero near 1.6 MHz, top plate on cmd
+
 * storage capacitors, top plate on the floating latch side
 XCSP OUTP dp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 300 fF, ten times the latch input
 XCSN OUTN dn sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; matched to XCSP
