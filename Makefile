@@ -107,7 +107,7 @@ sampler-sweep: all
 
 # Shortest bench of each block at the crossings, outside CI, two runs at a time.
 # The table goes to build/crossings/table.md, and a budget missed there fails the target.
-CROSSING_BENCHES ?= sampler_sweep threshold startup hold comparator
+CROSSING_BENCHES ?= sampler_sweep threshold startup bias_branch hold comparator
 
 crossings: all
 	corners=$$($(PYTHON) -m sarbench.crossings --corners) || exit 1; \

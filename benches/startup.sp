@@ -17,7 +17,9 @@ RVTH VMID VTH 10k
 VSAMPLE SAMPLES 0 DC {vdd} PWL(0 0 10u {vdd})
 RSAMPLE SAMPLES SAMPLE 1k
 
-* current probe: the bias alone from VDD
+* The settling is read on the bias's own supply current through VBIAS. The comparator's latch
+* shares VDD, and the op can find it in a state that the transient leaves, so the whole supply
+* current is no reference.
 VBIAS VDD VDDBIAS 0
 Xbias VBP VDDBIAS VSS sar_bias
 RCMPCLK VSS CMPCLK 1k
@@ -26,7 +28,8 @@ CDEC DEC VSS 10f
 CWIRE_VBP VBP VSS 5f
 
 * The nodeset steers the op to the live state. With uic ngspice would also start the
-* transient from it, so the ic puts the same nodes back at 0 V.
+* transient from it, so the ic puts the same nodes back at 0 V. vbn and started are labelled
+* in the drawn bias, so they keep their names in its extraction.
 .nodeset v(VBP)={vdd-1} v(xbias.vbn)=0.5 v(xbias.started)={vdd}
 .ic v(VBP)=0 v(xbias.vbn)=0 v(xbias.started)=0
 
@@ -36,37 +39,25 @@ CWIRE_VBP VBP VSS 5f
 .control
 set num_threads=1
 
-* live state
+* live state, the reference of the settling
+* The bias draws about 0.35 to 0.75 uA from VBIAS when it runs and only leakage when the loop
+* is dead, so 0.1 uA tells the two apart.
 op
-let ilive = -i(vsup)
-let iref = @m.xbias.xmp1.msky130_fd_pr__pfet_01v8[id]
-if iref < 50e-9
+let live = i(vbias)
+if live < 100e-9
   echo "error: the op did not find the live state"
   quit 1
 end
-
-* Each start-up current is taken as channel, drain junction and GIDL added in
-* magnitude, since the junction leakage of XSI outweighs its channel.
-let xsi = abs(@m.xbias.xsi.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xsi.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xbias.xsi.msky130_fd_pr__pfet_01v8[igidl])
-let xss = abs(@m.xbias.xss.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xss.msky130_fd_pr__pfet_01v8[ibd]) + abs(@m.xbias.xss.msky130_fd_pr__pfet_01v8[igidl])
-let live_current_ua = ilive * 1e6
-let leak_pct = 100 * xsi / iref
-let unit_current_ua = @m.xbias.xmp2.msky130_fd_pr__pfet_01v8[id] * 1e6
-let bias_current_ua = i(vbias) * 1e6
-let startup_branch_pct = 100 * (xss + xsi) / iref
-echo "live_current_ua = $&live_current_ua"
-echo "leak_pct = $&leak_pct"
-echo "unit_current_ua = $&unit_current_ua"
+let bias_current_ua = live * 1e6
 echo "bias_current_ua = $&bias_current_ua"
-echo "startup_branch_pct = $&startup_branch_pct"
-set live = "$&ilive"
+set final = "$&live"
 
 * ramp from every node at 0 V
-save i(vsup)
+save i(vbias)
 tran 20n 150u 0 100n uic
 
 * A current still outside the band at 150 us gives settle_us = 150.
-let err = abs(-i(vsup) / $live - 1)
+let err = abs(i(vbias) / $final - 1)
 let outside = err gt 0.02
 let settle_us = vecmax(time * outside) * 1e6
 let final_error_pct = 100 * err[length(err) - 1]

@@ -27,8 +27,10 @@ BLOCKS = (
     }),
     ("bias", "startup", {
         "settle_us": (None, 50),
-        "startup_branch_pct": (None, 2),
         "bias_current_ua": (None, 1.3),
+    }),
+    ("bias", "bias_branch", {
+        "startup_branch_pct": (None, 2),
     }),
     ("DAC", "hold", {
         "max_error_mv": (None, 2.0),

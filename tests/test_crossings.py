@@ -96,3 +96,9 @@ def test_core_extracted_as_in_the_converter():
     assert core == [entry for entry in converter["cell"] if entry["name"] == "sar_core"]
     assert core[0]["parasitics"] == "c"
     assert "sar_core" in config["library"]["cells"]
+
+
+def test_block_benches_in_config():
+    with open(CONFIG, "rb") as file:
+        benches = {bench["name"] for bench in tomllib.load(file)["bench"]}
+    assert {row[1] for row in CROSSING_BLOCKS} <= benches
