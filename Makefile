@@ -10,9 +10,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all venv cosim guard cdac threshold core core-png test signoff ci convert flow sampler-sweep crossings datasheet-plots clean
+.PHONY: all venv cosim guard cdac threshold core core-png bias-layout bias-png test signoff ci convert flow sampler-sweep crossings datasheet-plots clean
 
-all: venv logic cosim guard cdac threshold core
+all: venv logic cosim guard cdac threshold core bias-layout
 
 include logic/logic.mk
 
@@ -79,6 +79,18 @@ build/core/sar_core.gds: layout/sar_core.tcl
 # Picture of the core for doc/layout.md, outside CI
 core-png: build/core/sar_core.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=build/core/sar_core.gds -rd png=doc/sar_core.png
+
+# Drawn bias, made the same way as the core
+bias-layout: build/layout/bias/sar_bias.gds
+
+build/layout/bias/sar_bias.gds: layout/sar_bias.tcl
+	rm -rf build/layout/bias
+	mkdir -p build/layout/bias
+	$(MAGIC) layout/sar_bias.tcl < /dev/null > build/layout/bias/magic.log 2>&1
+	@grep -q "Generating output for cell sar_bias" build/layout/bias/magic.log && test -s $@ || (cat build/layout/bias/magic.log; rm -f $@; exit 1)
+
+bias-png: build/layout/bias/sar_bias.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/bias/sar_bias.gds -rd png=doc/sar_bias.png
 
 test: venv logic cosim
 	$(PYTHON) -m pytest -q tests

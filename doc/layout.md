@@ -62,3 +62,69 @@ The schematic gives at most 0.005 LSB at the same corners. What is left on the l
 `signoff run signoff/sar_core.toml` runs DRC (KLayout's deck and Magic's full rules), LVS, the extraction with capacitance only, the dnl bench at tt, ss_cold and ff_hot, and the planted fault, in about 15 s.
 
 The fault (`tests/faults/core_lsb_unit_plate.patch`) is a digit slip in the group map that wires the B1 unit to the B2 plate. LVS catches it. The dnl row cannot, because the extraction that its bench simulates is only written for a layout that matches its schematic.
+
+# Drawn bias
+
+The bias cell `sar_bias` is drawn by `layout/sar_bias.tcl`, a Magic script that places the kit's device generators (nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1) and draws the wiring in the same way as the core's script. `make bias-layout` writes `build/layout/bias/sar_bias.gds`. Its schematic is `spice/sar_bias.spice`, and `signoff/sar_bias.toml` signs it off.
+
+![sar_bias](sar_bias.png)
+
+The picture is made by `make bias-png`.
+
+## Floorplan
+
+The cell is tall and narrow because of its resistor. The four res_high_po segments, each 1 um wide and 218 um long, stand side by side in one guard ring along the left edge. They come from one call of the generator, so they have the same shape, orientation and neighbours. Metal1 straps join them as a serpentine (r1 and r3 at the bottom, r2 at the top), which brings both ends, src and VSS, to the top next to the transistors.
+
+The kit's generators draw res_high_po in fixed widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um). The script calls the 1.41 um generator with its width limits set to 1 um, which draws the 1 um segments of the schematic. Both DRC decks accept them, and Magic extracts each one as sky130_fd_pr__res_high_po with W = 1 um and L = 218 um.
+
+The transistors sit beside the top of the resistor. The four PMOS devices form one row in a shared n-well, from left to right XSS, XMP1, XMP2 and XSI, so the mirror XMP1 and the VBP diode XMP2 stand side by side in the middle. Below them the NMOS pair is a 3 by 3 array with XMN1 at the centre and its eight copies XMN2A to XMN2H around it, all in the same orientation and each in its own guard ring. The start-up capacitor XCS (10 x 10 um) and the VBP decoupling XC1 (22 x 22 um) are placed below the array.
+
+Each row of transistors has a channel of metal3 tracks above it. Every source, drain and gate contact reaches the track of its net by a metal2 stub, and the tracks end on vertical metal2 spines, four between the resistor and the transistors (src, VSS, VBP and started) and two on the right (vbn and VDD). The nine NMOS devices have identical stubs, and XMN1 differs from its copies only in the tracks that its source and drain land on. The MIM top plates leave on metal4 to the left and the bottom plates on metal3. Any other metal3 must keep 1.34 um from a bottom plate, so the top plate's via3 stands 1.8 um clear of it (see the design note "Bias: top-plate via too close to the MIM bottom plate").
+
+VSS is the only net that taps the substrate, through the NMOS guard rings and the resistor's ring. The PMOS guard rings are strapped to VDD. The inner nets vbn, started, src, r1, r2 and r3 are labelled, so the extraction keeps their names and the startup bench can set vbn and started by name.
+
+## Ports
+
+| port | layer | place |
+|---|---|---|
+| VBP | metal2 | top of the VBP spine, left of the transistors |
+| VDD | metal2 | top of the VDD spine, right edge |
+| VSS | metal2 | top of the VSS spine, beside the top of the resistor |
+
+## Figures
+
+All figures in this table are from the extracted layout.
+
+| figure | value | command |
+|---|---|---|
+| area (bounding box) | 8774 um² (39.1 x 224.4 um) | `signoff run signoff/sar_bias.toml` (sar_bias.area_um2) |
+| wiring capacitance, all nets | 164.4 fF | same (sar_bias.wiring_fF) |
+| VBP, wiring | 82.4 fF (VDD 48.1 fF, VSS 14.8 fF, vbn 8.8 fF) | `signoff extract signoff/sar_bias.toml sar_bias` |
+| vbn, wiring | 34.8 fF (VSS 16.2 fF) | same |
+| started, wiring | 20.7 fF (VSS 13.9 fF) | same |
+
+Most of the wiring on VBP goes to VDD at the edges of XC1, so it adds to the 1 pF of decoupling. The 21 fF on started is small beside the 200 fF of XCS that holds it low during the ramp.
+
+The startup bench ramps VDD and VREF from 0 V in 10 us, with the comparator on VBP, whose preamp tail is the bias's load. It reads the bias's own supply current through a 0 V source and takes its final value from an operating point that must show at least 0.1 uA there. The settling time is when that current last leaves a band of 2% about the final value, or the whole 150 us if it ends outside. The bench reads no device current, so it runs the same way on the extraction. The row (at most 50 us):
+
+| corner | settle_us, extracted layout | settle_us, schematic | bias current (uA), both views |
+|---|---|---|---|
+| tt | 10.35 | 10.15 | 0.501 |
+| ss_cold | 12.27 | 12.19 | 0.351 |
+| ff_hot | 10.15 | 10.07 | 0.739 |
+
+The extracted column is from `signoff run signoff/sar_bias.toml`, and the schematic column from `signoff sim signoff/sar_bias.toml startup --corner tt,ss_cold,ff_hot --schematic`. The same bench in the converter's configuration, with the bias as its schematic, gives the schematic column as well (`signoff sim signoff/sar_adc.toml startup --corner tt,ss_cold,ff_hot`).
+
+The start-up branch, its leakage and the unit current are device currents, which the extraction does not keep by name. They come from `benches/bias_branch.sp` on the schematic (`signoff sim benches/characterisation.toml bias_branch --corner tt,ss_cold,ff_hot`):
+
+| corner | unit current (uA) | startup_branch_pct | leak_pct |
+|---|---|---|---|
+| tt | 0.250 | 0.0005 | 0.0005 |
+| ss_cold | 0.176 | 0.0006 | 0.0006 |
+| ff_hot | 0.368 | 0.0036 | 0.0035 |
+
+## Checks
+
+`signoff run signoff/sar_bias.toml` runs DRC (KLayout's deck and Magic's full rules), LVS (19 devices and 3 ports), the extraction with capacitance only, the startup bench at tt, ss_cold and ff_hot on the extraction, and the planted fault, in about 16 s.
+
+The fault (`tests/faults/bias_startup_inject_node.patch`) ties the drain of the injection device XSI to VBP instead of vbn, in the schematic and in the script alike. LVS then passes, and the extracted bias stays in its zero-current state, so the startup bench reads 150 us at every corner. A slip in the schematic alone would be refused by LVS, and no extraction would be written for the bench.
