@@ -10,9 +10,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all venv cosim guard cdac threshold core core-png test signoff ci convert flow sampler-sweep crossings datasheet-plots clean
+.PHONY: all venv cosim guard cdac threshold threshold-layout threshold-png core core-png test signoff ci convert flow sampler-sweep crossings datasheet-plots clean
 
-all: venv logic cosim guard cdac threshold core
+all: venv logic cosim guard cdac threshold core threshold-layout
 
 include logic/logic.mk
 
@@ -79,6 +79,19 @@ build/core/sar_core.gds: layout/sar_core.tcl
 # Picture of the core for doc/layout.md, outside CI
 core-png: build/core/sar_core.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=build/core/sar_core.gds -rd png=doc/sar_core.png
+
+# Drawn threshold ladder, made and checked the same way as the core
+threshold-layout: build/layout/threshold/sar_threshold.gds
+
+build/layout/threshold/sar_threshold.gds: layout/sar_threshold.tcl
+	rm -rf build/layout/threshold
+	mkdir -p build/layout/threshold
+	$(MAGIC) layout/sar_threshold.tcl < /dev/null > build/layout/threshold/magic.log 2>&1
+	@grep -q "Generating output for cell sar_threshold" build/layout/threshold/magic.log && test -s $@ || (cat build/layout/threshold/magic.log; rm -f $@; exit 1)
+
+# Picture of the ladder for doc/layout.md, outside CI
+threshold-png: build/layout/threshold/sar_threshold.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/threshold/sar_threshold.gds -rd png=doc/sar_threshold.png
 
 test: venv logic cosim
 	$(PYTHON) -m pytest -q tests
