@@ -43,6 +43,22 @@ def broken_at_cm(netlist):
     return netlist[: match.start()] + "\n".join(lines) + netlist[match.end() :]
 
 
+def figure_lines(results):
+    """Lines 'name = value' for the margins of each state, and the least of each over both."""
+    lines = []
+    for state, figures in results.items():
+        for name, value in figures.items():
+            if math.isinf(value):
+                lines.append(f"note: while {state}ing the phase stays above -180 degrees up to 1 GHz")
+            else:
+                lines.append(f"{state}_{name} = {value:.4g}")
+    lines.append(f"phase_margin_deg = {min(figures['phase_margin_deg'] for figures in results.values()):.4g}")
+    least = min(figures["gain_margin_db"] for figures in results.values())
+    if math.isfinite(least):
+        lines.append(f"gain_margin_db = {least:.4g}")
+    return lines
+
+
 def main():
     try:
         corner = Corner()
@@ -57,16 +73,7 @@ def main():
         print(f"cmloop: {message}", file=sys.stderr)
         return 1
 
-    for state, figures in results.items():
-        for name, value in figures.items():
-            if math.isinf(value):
-                print(f"note: while {state}ing the phase stays above -180 degrees up to 1 GHz")
-                continue
-            print(f"{state}_{name} = {value:.4g}")
-    print(f"phase_margin_deg = {min(figures['phase_margin_deg'] for figures in results.values()):.4g}")
-    least = min(figures["gain_margin_db"] for figures in results.values())
-    if math.isfinite(least):
-        print(f"gain_margin_db = {least:.4g}")
+    print("\n".join(figure_lines(results)))
     return 0
 
 

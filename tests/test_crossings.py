@@ -4,6 +4,7 @@ import tomllib
 import pytest
 
 from sarbench.crossings import BLOCKS as CROSSING_BLOCKS
+from sarbench.cmloop import figure_lines
 from sarbench.crossings import CONFIG, cell, crossings, read_run, table
 from sarbench.spice import ROOT
 
@@ -70,8 +71,17 @@ def test_crossings_config():
 
 @pytest.mark.parametrize("block, bench, figures", CROSSING_BLOCKS, ids=[row[1] for row in CROSSING_BLOCKS])
 def test_figures_printed_by_bench(block, bench, figures):
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text()
-    printed = set(re.findall(r'^\s*echo "(\w+) = ', deck, re.MULTILINE))
+    with open(CONFIG, "rb") as file:
+        entry = [entry for entry in tomllib.load(file)["bench"] if entry["name"] == bench]
+    assert len(entry) == 1
+    if "deck" in entry[0]:
+        printed = set(re.findall(r'^\s*echo "(\w+) = ', (ROOT / entry[0]["deck"]).read_text(), re.MULTILINE))
+    else:
+        # the loop-break bench is a command bench that composes its names
+        assert entry[0]["command"].endswith("sarbench.cmloop")
+        margin = {"dc_gain_db": 40, "crossover_mhz": 2, "phase_margin_deg": 80, "gain_margin_db": 17}
+        lines = figure_lines({"track": margin, "convert": margin})
+        printed = {line.split(" = ")[0] for line in lines if " = " in line}
     assert set(figures) <= printed, set(figures) - printed
 
 

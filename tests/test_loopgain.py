@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from sarbench.cmloop import figure_lines
 from sarbench.loopgain import loop_gain, margins, read_injection
 from sarbench.measure import MeasurementError
 
@@ -90,3 +91,21 @@ def test_read_injection(tmp_path):
             read_injection(bad)
     with pytest.raises(MeasurementError):
         read_injection(tmp_path / "missing.txt")
+
+
+def test_figure_lines_take_the_least_of_both_states():
+    track = {"dc_gain_db": 39.7, "crossover_mhz": 1.35, "phase_margin_deg": 72.4, "gain_margin_db": 22.7}
+    convert = {"dc_gain_db": 39.7, "crossover_mhz": 1.99, "phase_margin_deg": 89.0, "gain_margin_db": 17.0}
+    for first, second in (("track", "convert"), ("convert", "track")):
+        states = {first: track if first == "track" else convert, second: convert if second == "convert" else track}
+        lines = figure_lines(states)
+        assert "phase_margin_deg = 72.4" in lines
+        assert "gain_margin_db = 17" in lines
+        assert "convert_crossover_mhz = 1.99" in lines
+
+
+def test_figure_lines_note_an_endless_gain_margin():
+    margin = {"dc_gain_db": 40, "crossover_mhz": 2, "phase_margin_deg": 80, "gain_margin_db": math.inf}
+    lines = figure_lines({"track": margin, "convert": dict(margin, gain_margin_db=12.0)})
+    assert "gain_margin_db = 12" in lines
+    assert any(line.startswith("note: while tracking") for line in lines)
