@@ -112,7 +112,7 @@ signoff: all
 
 # What CI runs; the pending list is printed whatever the verdict
 ci: all test
-	status=0; signoff run signoff/sar_core.toml || status=1; \
+	status=0; for block in core bias threshold comparator; do signoff run signoff/sar_$$block.toml || status=1; done; \
 	signoff run $(CONFIG) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
