@@ -52,9 +52,11 @@ option sparse
 
 * bias point while tracking
 op
-let tail_ua = @m.xcomparator.xpreamp.xtail1.msky130_fd_pr__pfet_01v8[id]*5e6
-if tail_ua < 0.2
-  echo "comparator: no tail current at the operating point, the bias is off"
+* A live bias holds VBP 0.7 V or more below VDD; a dead one leaves it near VDD. The tail
+* current itself is a device current, which the bias_branch bench reads on the schematic.
+let bias_vsg = v(VDD) - v(VBP)
+if bias_vsg < 0.3
+  echo "comparator: VBP sits at VDD at the operating point, the bias is off"
   quit 1
 end
 let headroom_v = v(VDD) - v(xcomparator.xpreamp.tail)
@@ -62,7 +64,7 @@ let pair_vsd = v(xcomparator.xpreamp.tail) - v(xcomparator.xpreamp.casp)
 let cascode_vsd = v(xcomparator.xpreamp.casp) - v(xcomparator.xpreamp.dp)
 let output_cm_v = v(xcomparator.xpreamp.cm)
 let reset_level_v = v(xcomparator.xpreamp.mid)
-echo "tail_ua = $&tail_ua"
+echo "bias_vsg = $&bias_vsg"
 echo "headroom_v = $&headroom_v"
 echo "pair_vsd = $&pair_vsd"
 echo "cascode_vsd = $&cascode_vsd"

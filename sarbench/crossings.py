@@ -42,7 +42,7 @@ BLOCKS = (
         "convert_crossover_mhz": (None, None),
     }),
     ("comparator", "comparator", {
-        "tail_ua": (None, None),
+        "bias_vsg": (None, None),
         "headroom_v": (0.2, None),
         "pair_vsd": (None, None),
         "cascode_vsd": (None, None),

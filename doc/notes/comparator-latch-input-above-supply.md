@@ -15,3 +15,9 @@ At ss_cold the rising input moves up by 1.08 V and the falling one down by 0.31 
 
 ## How it was shown
 The figures are from the schematic, from `signoff sim benches/characterisation.toml comparator_excursion --corner ss_cold,ff_hot -j 2` and `... --corner ff_hot --at vdd=1.62 --out build/signoff/exc_ff_low -j 1`, run on the design with the 0.4 VDD reset, and from the same bench on the design with the reset at VDD/2 for the figures in "What was seen". The bench prints the minimum and maximum of OUTP and OUTN and the reset switches' currents from the hold to the first decision after TOP returns. The comparator record, "Comparator with output offset storage", has the full tables.
+
+## Later finding
+Waveforms of the same run after the common-mode loop was damped show that the static swing is
+only about 0.5 V and that the rest is kickback from the latch's precharge (design note "Latch
+input above VDD at ss_cold is kickback, not the preamp's swing"). Limiting the preamp's swing
+therefore cannot close this.
