@@ -158,9 +158,9 @@ units microns
 # ---------------------------------------------------------------------------
 # resistor: four segments side by side in one guard ring, wired as a serpentine
 
-# The kit's generators draw res_high_po in fixed widths only (0.35 to 5.73 um). The 1.41 um
-# generator draws our 1 um segments once its width limits are set to 1 um.
-set resistor [device sky130_fd_pr__res_high_po_1p41 w 1 l 218 nx 4 wmin 1 wmax 1 viagt 100]
+# Magic extracts these as res_high_po_1p41, which the kit's models define as res_high_po at
+# w = 1.41 um, the schematic's device.
+set resistor [device sky130_fd_pr__res_high_po_1p41 l 307.9 nx 4 viagt 100]
 place $resistor 0 0
 set cell [shapes $resistor]
 set top_heads {}

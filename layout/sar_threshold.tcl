@@ -5,8 +5,8 @@ set build build/layout/threshold
 file mkdir $build/devices
 addpath $build/devices
 
-# Column grid shared by the coarse legs and the fine units: a 2 um res_high_po and the 0.48 um
-# resistor spacing that the generator's own serpentine uses between its legs.
+# Column grid of the fine units, set by the level-1 switches below them (2.46 um wide with their
+# guard rings), one under each tap.
 set pitch 2.48
 set columns 66
 proc cx {c} { return [expr {$c * $::pitch}] }
@@ -146,10 +146,10 @@ proc mosfet {type w l gate_side} {
     return [device $type w $w l $l nf 1 topc 0 botc 1 viagt 100]
 }
 
-# The kit generates res_high_po only in its five standard widths. The 1.41 um generator draws the
-# ladder's 2 um width once its width limits are lifted, and Magic extracts it as res_high_po.
+# Magic extracts these as res_high_po_1p41, which the kit's models define as res_high_po at
+# w = 1.41 um, the schematic's device.
 proc resistor {l args} {
-    return [device sky130_fd_pr__res_high_po_1p41 w 2.0 l $l wmin 0.35 wmax 0 guard 0 {*}$args]
+    return [device sky130_fd_pr__res_high_po_1p41 l $l guard 0 {*}$args]
 }
 
 # The serpentine's end contacts stop at local interconnect, so metal1 is added over each.
@@ -167,7 +167,7 @@ units microns
 # Column p holds XRF<p> (t<p> to t<p-1>) for p up to 63 and XRTU in column 64, so tap t<k>
 # joins columns k and k+1 and its wire runs down the gap between them. The joins alternate
 # between the bottom (odd k) and the top (even k), which leaves t0 and ct_unit at the top.
-set unit [resistor 7.8]
+set unit [resistor 5.18]
 set unit_cell [shapes $unit]
 set heads [lsort -real -index 1 [dict get $unit_cell xpolycontact]]
 lassign [lindex $heads 0] - bottom_y1 - bottom_y2
@@ -195,14 +195,23 @@ for {set k 0} {$k < 64} {incr k} {
 }
 
 # ---------------------------------------------------------------------------
-# coarse strings: sixteen serpentines of four legs in columns 1 to 64, dummy legs in 0 and 65
+# coarse strings: sixteen serpentines of four legs above columns 1 to 64, a dummy leg at each end
 
-# Four legs of 203.34 um extract as exactly 810 um, the schematic's segment. Top (T) and bottom
+# Four legs of 143.37 um extract as exactly 571.89 um, the schematic's segment. Top (T) and bottom
 # (B) segments alternate T B B T so that both strings have the same centroid, and every
 # serpentine is drawn the same way round: in on its left leg, out on its right, both at the bottom.
-set segment [resistor 203.34 snake 1 nx 4]
+# The generator keeps its legs 0.48 um apart, closer than the fine columns, so each serpentine is
+# centred on its four columns and the dummies stand as far from the end legs as the serpentines
+# stand from each other.
+set segment [resistor 143.37 snake 1 nx 4]
 set segment_cell [shapes $segment]
 lassign [bounds $segment] - segment_bottom - -
+set ends [lsort -real -index 0 [dict get $segment_cell xpolycontact]]
+lassign [lindex $ends 0] in_x1 - in_x2 -
+lassign [lindex $ends end] out_x1 - out_x2 -
+set in_offset [expr {($in_x1 + $in_x2) / 2.0}]
+set out_offset [expr {($out_x1 + $out_x2) / 2.0}]
+set contact_half [expr {($out_x2 - $out_x1) / 2.0}]
 set track_b_y [expr {$head_top(top) + 1.0}]
 set track_t_y [expr {$track_b_y + 0.9}]
 set coarse_y [expr {$track_t_y + 1.4 - $segment_bottom}]
@@ -211,6 +220,8 @@ set chain(T) {}
 set chain(B) {}
 for {set s 0} {$s < 16} {incr s} {
     set x [expr {([cx [expr {4 * $s + 1}]] + [cx [expr {4 * $s + 4}]]) / 2.0}]
+    set in_x($s) [expr {$x + $in_offset}]
+    set out_x($s) [expr {$x + $out_offset}]
     place $segment $x $coarse_y
     foreach box [dict get $segment_cell xpolycontact] {
         lassign $box x1 y1 x2 y2
@@ -220,72 +231,74 @@ for {set s 0} {$s < 16} {incr s} {
 }
 set contact_bottom [expr {$coarse_y + $segment_bottom + 0.03}]
 
-# terminals: a segment's own track, or a strap to a neighbour in the next column
-proc terminal {c track_y} {
-    wire metal1 0.3 [cx $c] $::contact_bottom [cx $c] $track_y
-    via1 [cx $c] $track_y
+# terminals: a segment's own track, or a strap to its neighbour in the next group
+proc terminal {x track_y} {
+    wire metal1 0.3 $x $::contact_bottom $x $track_y
+    via1 $x $track_y
 }
-proc strap {c} {
-    rect metal1 [expr {[cx $c] - 0.9}] $::contact_bottom [expr {[cx [expr {$c + 1}]] + 0.9}] [expr {$::contact_bottom + 0.6}]
+proc strap {x1 x2} {
+    rect metal1 [expr {$x1 - $::contact_half}] $::contact_bottom [expr {$x2 + $::contact_half}] [expr {$::contact_bottom + 0.6}]
 }
 
 set edge_left -4.0
-set right_vss_x [expr {[cx 65] + 1.6}]
+set left_vss_x -2.4
+set right_vss_x [expr {[cx 65] + 2.4}]
 foreach string {T B} {
     set chain_y [expr {$string eq "T" ? $track_t_y : $track_b_y}]
     foreach previous [lrange $chain($string) 0 end-1] s [lrange $chain($string) 1 end] {
-        set in [expr {4 * $s + 1}]
-        set out [expr {4 * $previous + 4}]
         if {$previous == $s - 1} {
-            strap $out
+            strap $out_x($previous) $in_x($s)
         } else {
-            terminal $out $chain_y
-            terminal $in $chain_y
-            wire metal2 0.3 [cx $out] $chain_y [cx $in] $chain_y
+            terminal $out_x($previous) $chain_y
+            terminal $in_x($s) $chain_y
+            wire metal2 0.3 $out_x($previous) $chain_y $in_x($s) $chain_y
         }
     }
 }
 
 # ends of the strings, whose k-th segments are XRT<k> and XRB<k>: VREF into XRT0, t0 into XRB0,
 # XRT7 into ct_unit, XRB7 to VSS
-set first_t [expr {4 * [lindex $chain(T) 0] + 1}]
-terminal $first_t $track_t_y
-wire metal2 0.3 $edge_left $track_t_y [cx $first_t] $track_t_y
-set first_b [expr {4 * [lindex $chain(B) 0] + 1}]
-terminal $first_b $track_b_y
+set first_t [lindex $chain(T) 0]
+terminal $in_x($first_t) $track_t_y
+wire metal2 0.3 $edge_left $track_t_y $in_x($first_t) $track_t_y
+set first_b [lindex $chain(B) 0]
+terminal $in_x($first_b) $track_b_y
 wire metal1 0.3 [cx 1] $head_bottom(top) [cx 1] $track_b_y
 via1 [cx 1] $track_b_y
-wire metal2 0.3 [cx 1] $track_b_y [cx $first_b] $track_b_y
-set last_t [expr {4 * [lindex $chain(T) end] + 4}]
-wire metal1 0.3 [cx $last_t] $contact_bottom [cx 64] $head_bottom(top)
-set last_b [expr {4 * [lindex $chain(B) end] + 4}]
-terminal $last_b $track_b_y
-wire metal2 0.3 [cx $last_b] $track_b_y $right_vss_x $track_b_y
+wire metal2 0.3 [cx 1] $track_b_y $in_x($first_b) $track_b_y
+set last_t [lindex $chain(T) end]
+set jog_y [expr {($head_bottom(top) + $head_top(top)) / 2.0}]
+wire metal1 0.3 $out_x($last_t) $contact_bottom $out_x($last_t) $jog_y
+rect metal1 [expr {$out_x($last_t) - 0.15}] $head_bottom(top) [cx 64] $head_top(top)
+set last_b [lindex $chain(B) end]
+terminal $out_x($last_b) $track_b_y
+wire metal2 0.3 $out_x($last_b) $track_b_y $right_vss_x $track_b_y
 via1 $right_vss_x $track_b_y
 
 # dummy legs, each as long as a serpentine leg
-set dummy [resistor 203.34]
+set dummy [resistor 143.37]
 set dummy_cell [shapes $dummy]
+set dummy_x(0) [expr {$in_x(0) - ($in_x(1) - $out_x(0))}]
+set dummy_x(65) [expr {$out_x(15) + ($in_x(1) - $out_x(0))}]
 foreach c {0 65} {
-    place $dummy [cx $c] $coarse_y
+    place $dummy $dummy_x($c) $coarse_y
 }
 set dummy_heads [lsort -real -index 1 [dict get $dummy_cell xpolycontact]]
 
 # ---------------------------------------------------------------------------
 # VSS down both sides: dummies, the last bottom segment and the tree's first ground rail
 
-set left_vss_x -1.6
-proc tie_vss {c x y1 y2} {
-    set edge [expr {$c == 0 ? [cx $c] + $::head_x1 : [cx $c] + $::head_x2}]
+proc tie_vss {centre x y1 y2} {
+    set edge [expr {$x < $centre ? $centre + $::head_x1 : $centre + $::head_x2}]
     rect metal1 [expr {min($x, $edge) - 0.15}] $y1 [expr {max($x, $edge) + 0.15}] $y2
 }
 foreach c {0 65} x [list $left_vss_x $right_vss_x] {
     foreach side {top bottom} {
-        tie_vss $c $x $head_bottom($side) $head_top($side)
+        tie_vss [cx $c] $x $head_bottom($side) $head_top($side)
     }
     foreach box $dummy_heads {
         lassign $box - y1 - y2
-        tie_vss $c $x [expr {$coarse_y + $y1 + 0.03}] [expr {$coarse_y + $y2 - 0.03}]
+        tie_vss $dummy_x($c) $x [expr {$coarse_y + $y1 + 0.03}] [expr {$coarse_y + $y2 - 0.03}]
     }
 }
 

@@ -6,10 +6,10 @@ from pathlib import Path
 
 BITS = 6
 TAPS = 1 << BITS
-WIDTH = 2.0          # every ladder resistor, um
-UNIT_LENGTH = 7.8    # fine unit, about 1.47 kOhm
-COARSE_LENGTH = 810  # coarse segment, about 132 kOhm
-COARSE_SEGMENTS = 8  # per coarse string
+WIDTH = 1.41            # every ladder resistor, um, one of the kit's drawn widths
+UNIT_LENGTH = 5.18      # fine unit, about 1.47 kOhm
+COARSE_LENGTH = 571.89  # coarse segment, about 132 kOhm, what four serpentine legs extract to
+COARSE_SEGMENTS = 8     # per coarse string
 
 RES = "sky130_fd_pr__res_high_po"
 NFET = "sky130_fd_pr__nfet_01v8"

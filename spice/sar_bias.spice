@@ -17,10 +17,10 @@ XMN2G VBP vbn src VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 XMN2H VBP vbn src VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; copy of XMN1
 
 * degeneration, about 285 kOhm
-XR1 src r1 VSS sky130_fd_pr__res_high_po w=1 l=218 ; length trimmed for 0.25 uA at tt
-XR2 r1 r2 VSS sky130_fd_pr__res_high_po w=1 l=218 ; segment
-XR3 r2 r3 VSS sky130_fd_pr__res_high_po w=1 l=218 ; segment
-XR4 r3 VSS VSS sky130_fd_pr__res_high_po w=1 l=218 ; segment
+XR1 src r1 VSS sky130_fd_pr__res_high_po w=1.41 l=307.9 ; 1.41 um is a width the kit draws, length trimmed for 0.25 uA at tt
+XR2 r1 r2 VSS sky130_fd_pr__res_high_po w=1.41 l=307.9 ; segment
+XR3 r2 r3 VSS sky130_fd_pr__res_high_po w=1.41 l=307.9 ; segment
+XR4 r3 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=307.9 ; segment
 
 * start-up
 * While the loop is dead XSS is off and XCS holds started near VSS, so XSI pushes

@@ -73,9 +73,9 @@ The picture is made by `make bias-png`.
 
 ## Floorplan
 
-The cell is tall and narrow because of its resistor. The four res_high_po segments, each 1 um wide and 218 um long, stand side by side in one guard ring along the left edge. They come from one call of the generator, so they have the same shape, orientation and neighbours. Metal1 straps join them as a serpentine (r1 and r3 at the bottom, r2 at the top), which brings both ends, src and VSS, to the top next to the transistors.
+The cell is tall and narrow because of its resistor. The four res_high_po segments, each 1.41 um wide and 307.9 um long, stand side by side in one guard ring along the left edge. They come from one call of the generator, so they have the same shape, orientation and neighbours. Metal1 straps join them as a serpentine (r1 and r3 at the bottom, r2 at the top), which brings both ends, src and VSS, to the top next to the transistors.
 
-The kit's generators draw res_high_po in fixed widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um). The script calls the 1.41 um generator with its width limits set to 1 um, which draws the 1 um segments of the schematic. Both DRC decks accept them, and Magic extracts each one as sky130_fd_pr__res_high_po with W = 1 um and L = 218 um.
+The kit's generators draw res_high_po only in the discrete widths 0.35, 0.69, 1.41, 2.85 and 5.73 um, and Magic's sky130 tech file notes that the resistor requires them. The segments are therefore 1.41 um wide, drawn by the 1.41 um generator as it stands. Magic extracts each one as sky130_fd_pr__res_high_po_1p41 with L = 307.9 um, which the kit's model library defines as sky130_fd_pr__res_high_po at W = 1.41 um, so the extraction simulates the schematic's model. The length keeps the unit current at 0.25 uA at tt, as the 1 um segments of 218 um did (design note "Resistors moved to the kit's discrete width").
 
 The transistors sit beside the top of the resistor. The four PMOS devices form one row in a shared n-well, from left to right XSS, XMP1, XMP2 and XSI, so the mirror XMP1 and the VBP diode XMP2 stand side by side in the middle. Below them the NMOS pair is a 3 by 3 array with XMN1 at the centre and its eight copies XMN2A to XMN2H around it, all in the same orientation and each in its own guard ring. The start-up capacitor XCS (10 x 10 um) and the VBP decoupling XC1 (22 x 22 um) are placed below the array.
 
@@ -97,9 +97,9 @@ All figures in this table are from the extracted layout.
 
 | figure | value | command |
 |---|---|---|
-| area (bounding box) | 8774 um² (39.1 x 224.4 um) | `signoff run signoff/sar_bias.toml` (sar_bias.area_um2) |
-| wiring capacitance, all nets | 164.4 fF | same (sar_bias.wiring_fF) |
-| VBP, wiring | 82.4 fF (VDD 48.1 fF, VSS 14.8 fF, vbn 8.8 fF) | `signoff extract signoff/sar_bias.toml sar_bias` |
+| area (bounding box) | 12547 um² (39.9 x 314.3 um) | `signoff run signoff/sar_bias.toml` (sar_bias.area_um2) |
+| wiring capacitance, all nets | 165.3 fF | same (sar_bias.wiring_fF) |
+| VBP, wiring | 82.5 fF (VDD 48.1 fF, VSS 14.8 fF, vbn 8.8 fF) | `signoff extract signoff/sar_bias.toml sar_bias` |
 | vbn, wiring | 34.8 fF (VSS 16.2 fF) | same |
 | started, wiring | 20.7 fF (VSS 13.9 fF) | same |
 
@@ -109,9 +109,9 @@ The startup bench ramps VDD and VREF from 0 V in 10 us, with the comparator on V
 
 | corner | settle_us, extracted layout | settle_us, schematic | bias current (uA), both views |
 |---|---|---|---|
-| tt | 10.35 | 10.15 | 0.501 |
-| ss_cold | 12.27 | 12.19 | 0.351 |
-| ff_hot | 10.15 | 10.07 | 0.739 |
+| tt | 10.45 | 10.15 | 0.501 |
+| ss_cold | 12.28 | 12.26 | 0.350 |
+| ff_hot | 10.15 | 10.05 | 0.741 |
 
 The extracted column is from `signoff run signoff/sar_bias.toml`, and the schematic column from `signoff sim signoff/sar_bias.toml startup --corner tt,ss_cold,ff_hot --schematic`. The same bench in the converter's configuration, with the bias as its schematic, gives the schematic column as well (`signoff sim signoff/sar_adc.toml startup --corner tt,ss_cold,ff_hot`).
 
@@ -120,12 +120,12 @@ The start-up branch, its leakage and the unit current are device currents, which
 | corner | unit current (uA) | startup_branch_pct | leak_pct |
 |---|---|---|---|
 | tt | 0.250 | 0.0005 | 0.0005 |
-| ss_cold | 0.176 | 0.0006 | 0.0006 |
-| ff_hot | 0.368 | 0.0036 | 0.0035 |
+| ss_cold | 0.175 | 0.0006 | 0.0006 |
+| ff_hot | 0.370 | 0.0036 | 0.0035 |
 
 ## Checks
 
-`signoff run signoff/sar_bias.toml` runs DRC (KLayout's deck and Magic's full rules), LVS (19 devices and 3 ports), the extraction with capacitance only, the startup bench at tt, ss_cold and ff_hot on the extraction, and the planted fault, in about 16 s.
+`signoff run signoff/sar_bias.toml` runs DRC (KLayout's deck and Magic's full rules), LVS (19 devices and 3 ports), the extraction with capacitance only, the startup bench at tt, ss_cold and ff_hot on the extraction, and the planted fault, in 13 to 17 s of wall time here.
 
 The fault (`tests/faults/bias_startup_inject_node.patch`) ties the drain of the injection device XSI to VBP instead of vbn, in the schematic and in the script alike. LVS then passes, and the extracted bias stays in its zero-current state, so the startup bench reads 150 us at every corner. A slip in the schematic alone would be refused by LVS, and no extraction would be written for the bench.
 
@@ -139,11 +139,13 @@ The picture is made by `make threshold-png`.
 
 ## Floorplan
 
-Every resistor of the ladder is 2 um wide and stands upright on one grid of 66 columns with a pitch of 2.48 um, which is the width plus the 0.48 um resistor spacing that the generator's serpentine keeps between its legs. The kit's generator only offers res_high_po in its five standard widths, so the script calls the 1.41 um one with its width limits lifted. Magic extracts the result as the plain res_high_po of the schematic.
+Every resistor of the ladder is 1.41 um wide and stands upright. The kit's generators draw res_high_po only in the discrete widths 0.35, 0.69, 1.41, 2.85 and 5.73 um, and Magic's sky130 tech file notes that the resistor requires them, so the script calls the 1.41 um generator as it stands. Magic extracts each resistor as sky130_fd_pr__res_high_po_1p41, which the kit's model library defines as sky130_fd_pr__res_high_po at W = 1.41 um, the device of the schematic. The width is still above the 1.4 um that SAR ADC architecture, Blocks, asks of every ladder resistor (design note "Resistors moved to the kit's discrete width").
 
-The fine row holds the 64 units of 7.8 um (the 63 units between taps t0 and t63 and the extra unit XRTU) in columns 1 to 64, all the same shape and the same way up, with a dummy unit of the same shape in columns 0 and 65. Neighbouring units are joined alternately at the bottom and at the top, so tap t(k) lies in the gap between columns k and k+1 and its wire runs down that gap in metal1, beside the units and never over one. Every unit therefore has exactly one tap wire along one side.
+The fine units stand on a grid of 66 columns with a pitch of 2.48 um. The pitch is set by the level-1 switches of the tree, which are 2.46 um wide with their guard rings and stand one under each tap.
 
-The coarse strings stand above the fine row in the same 64 columns. Each 810 um segment is a serpentine of four legs of 203.34 um, which Magic extracts as exactly 810 um, so the schematic names no pieces. The sixteen serpentines are drawn the same way round and placed in the order T B B T (T for the string from VREF, B for the one to VSS), repeated four times, so the two strings share their centroid and a linear gradient across the block leaves t32 at VREF/2. A straight dummy leg stands in columns 0 and 65. Both ends of a serpentine are at its bottom. Neighbours in one string are joined by a metal1 strap, and the other joins run on two metal2 tracks between the coarse block and the fine row.
+The fine row holds the 64 units of 5.18 um (the 63 units between taps t0 and t63 and the extra unit XRTU) in columns 1 to 64, all the same shape and the same way up, with a dummy unit of the same shape in columns 0 and 65. Neighbouring units are joined alternately at the bottom and at the top, so tap t(k) lies in the gap between columns k and k+1 and its wire runs down that gap in metal1, beside the units and never over one. Every unit therefore has exactly one tap wire along one side.
+
+The coarse strings stand above the fine row, one serpentine over each group of four columns. Each 571.89 um segment is a serpentine of four legs of 143.37 um, which Magic extracts as exactly 571.89 um, so the schematic names no pieces. The generator keeps the legs of a serpentine 0.48 um apart (a pitch of 1.89 um), closer than the fine columns, so each serpentine is centred over its group and 2.84 um separates neighbouring serpentines. The sixteen serpentines are drawn the same way round and placed in the order T B B T (T for the string from VREF, B for the one to VSS), repeated four times, so the two strings share their centroid and a linear gradient across the block leaves t32 at VREF/2. A straight dummy leg stands beyond each end serpentine, as far from it as the serpentines stand from each other. Both ends of a serpentine are at its bottom. Neighbours in one string are joined by a metal1 strap, and the other joins run on two metal2 tracks between the coarse block and the fine row.
 
 The tree stands below the fine row, one pair of rows for each level: NMOS above, PMOS below, the ground and supply rails between them, a pair of metal3 select tracks above the NMOS and another below the PMOS, and the level's output buses under those. The level-1 switches sit under their taps on the 2.48 um grid. Each branch brings its input down a metal2 line onto both sources and takes its drain line down to the output bus, and the drain line of every even branch carries on as the input of the next level, so the tree has no crossing inputs. The two inverters of each select bit stand at the right end of their level's rows, with the TRIM pins beyond them and the metal2 supply spines at the right edge. The VTH bus of the last level lies 2 um from that level's select tracks, more than twice the spacing of the other levels, since those tracks swing while VTH settles after a change of TRIM5.
 
@@ -164,7 +166,7 @@ All figures below are from the extracted layout.
 
 | figure | value | command |
 |---|---|---|
-| area (bounding box, 180.3 x 322.3 um) | 58118 um² | `signoff run signoff/sar_threshold.toml` (sar_threshold.area_um2) |
+| area (bounding box, 181.1 x 259.8 um) | 47041 um² | `signoff run signoff/sar_threshold.toml` (sar_threshold.area_um2) |
 | VTH to VSS, wiring | 141.4 fF | `signoff extract signoff/sar_threshold.toml sar_threshold` |
 | VTH to all nets, wiring | 146.4 fF (sel5 3.3 fF, VDD 0.8 fF) | same |
 
@@ -176,12 +178,12 @@ Trim step in mV and its drift, from `signoff run signoff/sar_threshold.toml`:
 
 | corner | -40 C | 27 C | 125 C | drift (limit 7%) |
 |---|---|---|---|---|
-| tt | 0.8018 | 0.7994 | 0.7946 | 0.60% |
-| ss_cold | 0.8009 | 0.7985 | 0.7937 | 0.59% |
-| ff_hot | 0.8040 | 0.8015 | 0.7966 | 0.61% |
+| tt | 0.8031 | 0.7998 | 0.7932 | 0.82% |
+| ss_cold | 0.8019 | 0.7986 | 0.7920 | 0.81% |
+| ff_hot | 0.8061 | 0.8027 | 0.7959 | 0.84% |
 
-The step limits are 0.6 to 1.0 mV. The schematic (`signoff sim signoff/sar_threshold.toml trim_step --corner tt,ss_cold,ff_hot --schematic`) gives the same figures to six digits, because the extraction adds only capacitance and every resistor extracts at its schematic length. This row measures the ladder alone. The converter's trim_step row reads trip points through the comparator.
+The step limits are 0.6 to 1.0 mV. The drift was 0.6% with the 2 um resistors. The heads of a res_high_po carry no temperature coefficient in the kit's model, and at 1.41 um they are 15% of a fine unit against 11% before, while they stay under 0.2% of a coarse segment. The schematic (`signoff sim signoff/sar_threshold.toml trim_step --corner tt,ss_cold,ff_hot --schematic`) gives the same figures to six digits, because the extraction adds only capacitance and every resistor extracts at its schematic length. This row measures the ladder alone. The converter's trim_step row reads trip points through the comparator.
 
 ## Checks
 
-`signoff run signoff/sar_threshold.toml` runs DRC (KLayout's deck and Magic's full rules), LVS, the extraction with capacitance only and the trim_step bench at tt, ss_cold and ff_hot, in 8 to 19 s of wall time here, depending on the load of the machine. The first drawing had two kinds of DRC error, which the design note "Threshold ladder layout: DRC errors of the first drawing" describes.
+`signoff run signoff/sar_threshold.toml` runs DRC (KLayout's deck and Magic's full rules), LVS, the extraction with capacitance only and the trim_step bench at tt, ss_cold and ff_hot, in 8 to 19 s of wall time here, depending on the load of the machine (12 s with the 1.41 um resistors). The first drawing had two kinds of DRC error, which the design note "Threshold ladder layout: DRC errors of the first drawing" describes.

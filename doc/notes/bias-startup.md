@@ -2,7 +2,7 @@
 
 ## Design
 
-The bias is a beta multiplier in weak inversion. Two unit PMOS devices (pfet_01v8 W=1 L=2, the same unit that the preamp tail copies) mirror one current into an NMOS diode (XMN1, W=4 L=2) and into eight parallel copies of it (XMN2A to XMN2H) whose common source sits on about 285 kOhm of res_high_po. With K = 8 the loop settles where the resistor drops n Vt ln(K), which is about 71 mV at tt, and the current is set by the resistor length (4 x 218 um at W=1) to 0.25 uA. XMP2 is the diode on VBP, so VBP is exactly the gate voltage that the preamp's unit copies need. VBP is decoupled to VDD by 1 pF of MIM (XC1), which keeps the tail Vsg steady when the preamp kicks its tail node and when VDD moves.
+The bias is a beta multiplier in weak inversion. Two unit PMOS devices (pfet_01v8 W=1 L=2, the same unit that the preamp tail copies) mirror one current into an NMOS diode (XMN1, W=4 L=2) and into eight parallel copies of it (XMN2A to XMN2H) whose common source sits on about 285 kOhm of res_high_po. With K = 8 the loop settles where the resistor drops n Vt ln(K), which is about 71 mV at tt, and the current is set by the resistor length (4 x 218 um at W=1) to 0.25 uA (since then 4 x 307.9 um at W=1.41, the kit's discrete width, for the same current). XMP2 is the diode on VBP, so VBP is exactly the gate voltage that the preamp's unit copies need. VBP is decoupled to VDD by 1 pF of MIM (XC1), which keeps the tail Vsg steady when the preamp kicks its tail node and when VDD moves.
 
 | port | description |
 |---|---|

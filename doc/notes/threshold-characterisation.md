@@ -2,7 +2,7 @@
 
 ## Design
 
-The ladder runs from VREF to VSS through 2.2 MOhm of res_high_po, every resistor 2 um wide. From the bottom it has a coarse string of eight 810 um segments, 63 fine units of 7.8 um between taps t0 and t63, one more fine unit, and a top coarse string equal to the bottom one. Tap t32 therefore has 32 fine units and eight coarse segments on each side, and sits at VREF/2 by construction at every corner and temperature. The step is VREF R_unit / R_total, about 0.8 mV.
+The ladder runs from VREF to VSS through 2.2 MOhm of res_high_po, every resistor 2 um wide. From the bottom it has a coarse string of eight 810 um segments, 63 fine units of 7.8 um between taps t0 and t63, one more fine unit, and a top coarse string equal to the bottom one. Tap t32 therefore has 32 fine units and eight coarse segments on each side, and sits at VREF/2 by construction at every corner and temperature. The step is VREF R_unit / R_total, about 0.8 mV. The resistors have since moved to the kit's discrete width of 1.41 um at the same resistance, and the design note "Resistors moved to the kit's discrete width" has this bench's figures for them.
 
 A six-level tree picks one tap. Level 1 selects between t(2k) and t(2k+1) with TRIM0, and level 6 drives VTH with TRIM5, so TRIM = 32 selects t32 and a higher code gives a higher VTH. Each branch is a transmission gate of nfet_01v8 and pfet_01v8, both W=0.42 L=0.5. The NMOS carries the tap voltage (about 25 kOhm at ss_cold). The PMOS conducts little at 0.6 V, and it is there because its junctions cancel the leakage of the NMOS junctions at ff_hot (see the leakage note). Two inverters per bit, supplied from VDD, make the complement and a rebuffered true select, so each TRIM pin sees two small gates. VTH has 3 pF of MIM to VSS.
 
