@@ -125,7 +125,7 @@ The start-up branch, its leakage and the unit current are device currents, which
 
 ## Checks
 
-`signoff run signoff/sar_bias.toml` runs DRC (KLayout's deck and Magic's full rules), LVS (19 devices and 3 ports), the extraction with capacitance only, the startup bench at tt, ss_cold and ff_hot on the extraction, and the planted fault, in 13 to 17 s of wall time here.
+`signoff run signoff/sar_bias.toml` runs DRC (KLayout's deck and Magic's full rules), LVS (19 devices and 3 ports), the extraction with capacitance only, the startup bench at tt, ss_cold and ff_hot on the extraction, and the planted fault, in 13 to 23 s of wall time here, depending on the load of the machine.
 
 The fault (`tests/faults/bias_startup_inject_node.patch`) ties the drain of the injection device XSI to VBP instead of vbn, in the schematic and in the script alike. LVS then passes, and the extracted bias stays in its zero-current state, so the startup bench reads 150 us at every corner. A slip in the schematic alone would be refused by LVS, and no extraction would be written for the bench.
 
@@ -186,4 +186,4 @@ The step limits are 0.6 to 1.0 mV. The drift was 0.6% with the 2 um resistors. T
 
 ## Checks
 
-`signoff run signoff/sar_threshold.toml` runs DRC (KLayout's deck and Magic's full rules), LVS, the extraction with capacitance only and the trim_step bench at tt, ss_cold and ff_hot, in 8 to 19 s of wall time here, depending on the load of the machine (12 s with the 1.41 um resistors). The first drawing had two kinds of DRC error, which the design note "Threshold ladder layout: DRC errors of the first drawing" describes.
+`signoff run signoff/sar_threshold.toml` runs DRC (KLayout's deck and Magic's full rules), LVS, the extraction with capacitance only and the trim_step bench at tt, ss_cold and ff_hot, in 8 to 19 s of wall time here, depending on the load of the machine (12 to 18 s with the 1.41 um resistors). The first drawing had two kinds of DRC error, which the design note "Threshold ladder layout: DRC errors of the first drawing" describes.
