@@ -79,8 +79,8 @@ XCASP dp cm casp casp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=1
 * loads
 * The NMOS loads take their gates from the middle of the resistor string between the outputs,
 * so they set the output common mode like diodes while the string alone sets the differential
-* gain. The string is res_high_po of the bias resistor's own unit, so gm R follows the ratio of
-* two matched resistors at every corner.
+* gain. The string is res_high_po like the bias resistor, so gm R follows the ratio of two
+* resistors of one kind, within about 3% over the corners because their widths differ.
 XLDN dn cm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; lvt keeps the output common mode low, L = 2 its output resistance high
 XLDP dp cm VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matched to XLDN
 XRN1 dn rn1 VSS sky130_fd_pr__res_high_po w=0.35 l=217 ; 8 units a side, 1.7 MOhm; the narrowest width keeps the string's substrate capacitance low
