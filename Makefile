@@ -10,9 +10,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/sar_adc.toml
 
-.PHONY: all venv cosim guard cdac threshold threshold-layout threshold-png core core-png bias-layout bias-png test signoff ci convert flow sampler-sweep crossings datasheet-plots clean
+.PHONY: all venv cosim guard cdac threshold threshold-layout threshold-png core core-png bias-layout bias-png comparator-layout comparator-png test signoff ci convert flow sampler-sweep crossings datasheet-plots clean
 
-all: venv logic cosim guard cdac threshold core threshold-layout bias-layout
+all: venv logic cosim guard cdac threshold core threshold-layout bias-layout comparator-layout
 
 include logic/logic.mk
 
@@ -103,6 +103,19 @@ build/layout/threshold/sar_threshold.gds: layout/sar_threshold.tcl
 # Picture of the ladder for doc/layout.md, outside CI
 threshold-png: build/layout/threshold/sar_threshold.gds
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/threshold/sar_threshold.gds -rd png=doc/sar_threshold.png
+
+# Drawn comparator (preamp and latch as one cell), made and checked the same way as the core
+comparator-layout: build/layout/comparator/sar_comparator.gds
+
+build/layout/comparator/sar_comparator.gds: layout/sar_comparator.tcl
+	rm -rf build/layout/comparator
+	mkdir -p build/layout/comparator
+	$(MAGIC) layout/sar_comparator.tcl < /dev/null > build/layout/comparator/magic.log 2>&1
+	@grep -q "Generating output for cell sar_comparator" build/layout/comparator/magic.log && test -s $@ || (cat build/layout/comparator/magic.log; rm -f $@; exit 1)
+
+# Picture of the comparator for doc/layout.md, outside CI
+comparator-png: build/layout/comparator/sar_comparator.gds
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/comparator/sar_comparator.gds -rd png=doc/sar_comparator.png
 
 test: venv logic cosim
 	$(PYTHON) -m pytest -q tests

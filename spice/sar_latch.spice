@@ -52,12 +52,4 @@ XNDB4 NDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436
 * off the latch nodes.
 XOUTP DEC HOLDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; L = 0.35 for leakage, drives the 5 fF pin load in about 1 ns
 XOUTN DEC HOLDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width, L as XOUTP
-
-CWIRE_CLKB CLKB VSS 0.5f ; estimated wire load
-CWIRE_TAIL1 TAIL1 VSS 0.5f ; estimated wire load
-CWIRE_TAIL2 TAIL2 VSS 0.5f ; estimated wire load
-CWIRE_DN DN VSS 0.5f ; estimated wire load
-CWIRE_DP DP VSS 0.5f ; estimated wire load
-CWIRE_SETA SETA VSS 0.5f ; estimated wire load
-CWIRE_SETB SETB VSS 0.5f ; estimated wire load
 .ends

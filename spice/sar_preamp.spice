@@ -130,11 +130,4 @@ XRSPN OUTP rst_on mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 XRSPP OUTP rst_onb mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; helps the NMOS at high supply
 XRSNN OUTN rst_on mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to XRSPN
 XRSNP OUTN rst_onb mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matched to XRSPP
-
-CWIRE_TAIL TAIL VSS 1f ; estimated wire load
-CWIRE_INP INP VSS 1f ; estimated wire load, switches to the pair
-CWIRE_DP dp VSS 1f ; estimated wire load
-CWIRE_CASP casp VSS 0.5f ; estimated wire load
-CWIRE_CASN casn VSS 0.5f ; estimated wire load
-CWIRE_DN dn VSS 1f ; estimated wire load
 .ends
