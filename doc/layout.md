@@ -185,3 +185,91 @@ The step limits are 0.6 to 1.0 mV. The schematic (`signoff sim signoff/sar_thres
 ## Checks
 
 `signoff run signoff/sar_threshold.toml` runs DRC (KLayout's deck and Magic's full rules), LVS, the extraction with capacitance only and the trim_step bench at tt, ss_cold and ff_hot, in 8 to 19 s of wall time here, depending on the load of the machine. The first drawing had two kinds of DRC error, which the design note "Threshold ladder layout: DRC errors of the first drawing" describes.
+
+# Drawn comparator
+
+The comparator cell `sar_comparator` holds the preamp with its offset storage and the double-tail latch, joined inside the cell by the storage nodes OUTP and OUTN. It is drawn by `layout/sar_comparator.tcl`, a Magic script in the manner of the core's that places the kit's generators (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po and cap_mim_m3_1) and draws the wiring. `make comparator-layout` writes `build/layout/comparator/sar_comparator.gds`. Its schematic is `spice/sar_comparator.spice` with `spice/sar_preamp.spice` and `spice/sar_latch.spice`, which lost their estimated wire loads to the extraction and are otherwise unchanged, and `signoff/sar_comparator.toml` signs it off.
+
+![sar_comparator](sar_comparator.png)
+
+The picture is made by `make comparator-png`.
+
+## Floorplan
+
+The cell is 96.5 by 191.0 um. The preamp's matched devices stand in ten columns about a vertical axis, the storage capacitors and the latch below them are mirrored about the same axis, and the resistor strings stand upright on the left. The input switches and the phase generator sit above the preamp, away from dp, dn, OUTP and OUTN.
+
+In the preamp the input pair, the cascodes and the NMOS loads are each split into four fingers of 2 um (L = 0.5 um for the pair and cascodes, 2 um for the loads). They stand in three rows on the same ten columns, so a pair finger, its cascode and its load share a column. The columns hold D A B B A B A A B D, where A is the dn side (XINP, XCASN, XLDN), B the dp side and D a dummy finger with every terminal on its row's supply. The pattern is common-centroid, and read mirrored it is itself with A and B exchanged, so each finger is drawn as the mirror image of its partner across the axis. Each cascode finger has its own well, tied to its source. The channels between the rows carry TAIL, INP, VTH, casn, casp, cm, dn and dp on metal3 tracks, and INP keeps a free row from its neighbours. The five tail copies stand in a row above the pair.
+
+The strings are sixteen segments side by side with a dummy at each end. Each segment is a two-leg serpentine of 0.35 um res_high_po with both heads at the bottom, which halves the column's height. Legs of 110.51 um extract as 216.99 um, the nearest to the schematic's 217 um that the generator's grid gives. From the left the segments hold N P P N N P P N and so on, so the two strings share their centroid, and all their ends (dn, dp and cm twice) lie at the bottom next to the preamp's output channel. XRDAMP stands on the cm line above the preamp with XCDAMP beside it.
+
+XCSP and XCSN (12 by 12 um) stand side by side below the preamp, XCSN drawn as the mirror image of XCSP, with their bottom-plate strips facing each other across the axis. dp leaves the output channel down the left side and dn down the right side, each on a metal2 vertical, a metal3 bar and a tab into the top of its capacitor's bottom plate. The top plates leave on metal4, outwards to the reset switches beside each capacitor (the PMOS outside, the NMOS nearer the plate) and straight down to the latch. The reset phases and mid reach both sides on a bus above the capacitors, which dp and dn cross alike.
+
+The latch's input pair is a common-centroid quad of 2.5 um fingers at L = 1 um, XINP at top left and bottom right and XINN at the other corners. The gates face the channel between the two rows, where OUTP and OUTN each take one short stub and one long one. The two tail devices stand mirrored below the quad. The precharge, regeneration and isolation pairs form a row of PMOS over NMOS mirrored about the axis, DN and SETA on the left, DP and SETB on the right, with XTAIL2 on the axis. Where two of these nets cannot be mirror images, because they cross or lie on tracks of their own, each sees the same neighbours over the same length. Below the quad DN and DP run on either side of TAIL1, and the regeneration block carries a second piece of DN and DP below SETB to match the piece above SETA. The clock inverter, the enable, the set-reset latch and the output buffer form a row of their own at the bottom, where CMPCLK enters and DEC leaves.
+
+The delay chain with its three MIM capacitors, and the reset and join gates, form two logic rows at the top of the cell. Their phases reach the input switches through a gutter on the right, and rst_on and rst_onb run down the right side to the bus. CMPCLK meets only the latch. The divider for the reset level stands in a column beside XCDAMP, each PMOS in its own well, with XCMID above it.
+
+VSS is the only net that taps the substrate, through the NMOS rings, and it is the body of every resistor, which has no ring of its own. Metal2 spines carry VDD and VSS down the right side, and the rails below the preamp also reach a pair on the left. The inner nets that benches probe are labelled with the extraction's form of their schematic name (Xpreamp/dp becomes xpreamp_dp), because Magic takes no slash in a label: outp and outn, xpreamp_ with dp, dn, cm, inp, tail, casp, casn, mid, s2, rst_on, rst_onb, join_on, join_onb and cmd, and xlatch_ with dn, dp, seta, setb, hold, holdb, en and tail1.
+
+The MIM generator draws sides of at most 30 um unless its limits are lifted. The script lifts them for XCDAMP, which is 31 um in the schematic, as the bias and ladder scripts lift the resistor width limits, and both decks accept it.
+
+## Ports
+
+| port | layer | place |
+|---|---|---|
+| TOP | metal3 | inside the cell, at the input switches, so that TOP's wiring stays short |
+| VTH | metal3 | right edge, on the input switches' VTH track |
+| SAMPLE | metal3 | right edge, on the delay chain's SAMPLE track |
+| VBP | metal3 | right edge, on the tail's gate track |
+| CMPCLK, DEC | metal2 | bottom edge, below the latch |
+| VDD, VSS | metal2 | bottom ends of the right-hand spines |
+
+## Figures
+
+All figures in this table are wiring capacitance of the extracted layout, from `signoff extract signoff/sar_comparator.toml sar_comparator`, summed over the capacitors that touch each net. The devices' own capacitance is in their models.
+
+| net | to all nets | to VSS | largest others |
+|---|---|---|---|
+| OUTP | 20.488 fF | 4.262 fF | dp 13.646 fF, OUTN 0.936 fF |
+| OUTN | 20.485 fF | 4.286 fF | dn 13.646 fF, OUTP 0.936 fF |
+| OUTP less OUTN | 2.6 aF | -24 aF | |
+| TOP | 2.05 fF | 0.43 fF | INP 0.93 fF, join_onb 0.47 fF |
+| INP (the pair's gate, joined to TOP while the converter decides) | 11.32 fF | 3.38 fF | TAIL 1.98 fF, VDD 1.84 fF, VTH 1.74 fF |
+| VTH | 13.02 fF | 3.40 fF | VDD 2.09 fF, INP 1.74 fF, S2 1.69 fF, s2b 1.59 fF |
+| DN, DP (latch) | 15.87, 15.99 fF | 6.85, 7.30 fF | |
+| SETA, SETB | 12.78, 12.63 fF | 3.38, 3.50 fF | |
+| dp, dn (preamp outputs) | 41.54, 40.88 fF | 11.48, 11.28 fF | |
+
+The 13.6 fF between each top plate and its preamp output is the metal4 of the top plate over its own bottom plate, which Magic counts besides the MIM device (see the ladder's figures above). It adds 4.5% to each storage capacitor, equally on both sides. While the converter decides, TOP carries its own wiring and INP's, 12.4 fF less what they share, where the schematic had estimated 1 fF on INP. The 2 fF estimate on TOP in sar_afe stays.
+
+The area is 18434 um² (bounding box), from `signoff run signoff/sar_comparator.toml` (sar_comparator.area_um2).
+
+The row of the cell is the stability of the preamp's common-mode loop, at most 10% overshoot of the output common mode after a 10% step of the tail current (`benches/cmloop.sp`). It reads no device current, so it runs unchanged on the extraction. The bench also prints the first swing of the common mode (kick) and its level before the step:
+
+| corner | overshoot, extracted layout | overshoot, schematic | kick (mV), extracted, schematic | common mode before the step (V), extracted, schematic |
+|---|---|---|---|---|
+| tt | 0% | 0% | 28.60, 34.06 | 0.4356, 0.4273 |
+| ss_cold | 0% | 0% | 28.64, 34.34 | 0.5091, 0.4962 |
+| ff_hot | 0.001% | 0% | 26.99, 32.86 | 0.3452, 0.3420 |
+
+The extracted column is from `signoff run signoff/sar_comparator.toml`, and the schematic column from `signoff sim signoff/sar_comparator.toml cmloop --corner tt,ss_cold,ff_hot --schematic`. The wiring on the outputs makes the kick smaller, and the loop settles without passing its final value in both views.
+
+The common mode before the step sits 3 to 13 mV higher on the extraction. A scratch copy of the preamp's schematic with the pair, cascodes and loads split into the layout's 2 um fingers (not kept in the project) gives the extraction's levels to 0.1 mV, 0.4356, 0.5091 and 0.3452 V, so the shift comes from the kit's model of a 2 um finger against that of an 8 um device, not from the wiring. LVS compares the merged width, which agrees.
+
+## The converter with the drawn comparator
+
+The converter's configuration does not list the comparator's layout yet. With a [[cell]] layout key for sar_comparator added to it, the hold and trim benches at tt and the convert bench at ff_hot, where the end inputs are one code from clipping, give:
+
+| figure | schematic comparator | drawn comparator | bench |
+|---|---|---|---|
+| held_error, largest of the eight inputs at tt (mV) | 0.353 | 0.354 | hold |
+| a at tt, INP on VTH | 0.9810 to 0.9825 | 0.9806 to 0.9821 | hold |
+| trim code and offset after trim at tt, no mismatch | 32, -0.3 mV | 32, -0.1 mV | trim |
+| codes at ff_hot for the inputs centred on codes 4, 39, 74, 110, 145, 181, 216, 251 | 1, 37, 73, 109, 145, 182, 218, 254 | 1, 37, 73, 110, 145, 182, 218, 254 | convert |
+| conversion error at ff_hot after endpoint correction (LSB) | 0.561 | 0.415 | convert |
+| a at ff_hot, INP joined to TOP | 0.9720 | 0.9686 | convert |
+
+The commands are `signoff sim signoff/sar_adc.toml hold --corner tt`, `signoff sim signoff/sar_adc.toml trim --corner tt --samples 0` and `signoff sim signoff/sar_adc.toml convert --corner ff_hot`, each with and without the layout key. In both columns the drawn core is its extraction and the ladder and bias are schematics, and the comparator's schematic no longer has its wire estimates. The hold bench keeps INP on VTH, so its a sees only TOP's own wiring. In a conversion INP's 11 fF of wiring joins TOP, and a at ff_hot falls by 0.0035. The end inputs still read 1 and 254.
+
+## Checks
+
+`signoff run signoff/sar_comparator.toml` runs DRC (KLayout's deck and Magic's full rules), LVS, the extraction with capacitance only and the cmloop bench at tt, ss_cold and ff_hot on the extraction, in 15 to 25 s of wall time here, depending on the load of the machine. LVS merges the eight fingers of each input device, cascode and load, and the sixteen string segments, into the schematic's devices. The failures of the first drawings are in the design notes "Comparator layout: LVS failures of the first drawing", "Comparator layout: DRC errors of the first drawing" and "Comparator layout: unequal latch nodes and a heavy TOP in the first drawing".
