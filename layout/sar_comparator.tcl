@@ -1068,8 +1068,7 @@ wire metal2 0.3 -$cm_x $ch(cm) -$cm_x $y
 lassign [lindex $damping_heads end] - y1 - y2
 set cmd_y [expr {$damping_y + ($y1 + $y2) / 2.0}]
 stack -$cm_x $cmd_y
-# The generator stops MIM sides at 30 um unless its limits are lifted; XCDAMP is 31 um.
-lassign [mim 31 [expr {-$cm_x + 3.0}] [expr {$switches_top + 2.0}] wmax 0 lmax 0] cdamp_plate x y
+lassign [mim 30 [expr {-$cm_x + 3.0}] [expr {$switches_top + 2.0}]] cdamp_plate x y
 lassign $cdamp_plate a b c d
 set corner_x [expr {$a + 3.0}]
 wire metal4 0.6 -$cm_x $cmd_y $corner_x $cmd_y

@@ -106,7 +106,7 @@ XRP8 rp7 cm VSS sky130_fd_pr__res_high_po w=0.35 l=217
 * crosses over near 2 MHz with 75 degrees or more. The differential signal never sees it,
 * because cm is an AC ground for the outputs.
 XRDAMP cm cmd VSS sky130_fd_pr__res_high_po w=0.35 l=51 ; about 50 kOhm, sets the loop gain at crossover
-XCDAMP cmd VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 ; about 2 pF, zero near 1.6 MHz, top plate on cmd
+XCDAMP cmd VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF, the kit's largest single MIM, zero near 1.7 MHz, top plate on cmd
 
 * storage capacitors, top plate on the floating latch side
 XCSP OUTP dp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; about 300 fF, ten times the latch input

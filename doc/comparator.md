@@ -41,32 +41,33 @@ The corners are the specification's: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 
 
 ### Common-mode loop
 
-The NMOS loads and the cascodes take their gates from `cm`, so the preamp's output common mode is held by a feedback loop. Its poles are at `cm` (the strings' 0.85 MOhm against about 0.3 pF of gates) and at the outputs. As first built the loop had 12 to 25 degrees of phase margin and rang at about 6 MHz after every trial (design note "Preamp output common mode rang after every trial"). A series RC from `cm` to VSS, XRDAMP (about 50 kOhm) and XCDAMP (about 1.9 pF), makes `cm` resistive above 1.6 MHz, and the loop then crosses over on the outputs' own pole. The differential signal does not see the network, because `cm` is an AC ground for it.
+The NMOS loads and the cascodes take their gates from `cm`, so the preamp's output common mode is held by a feedback loop. Its poles are at `cm` (the strings' 0.85 MOhm against about 0.3 pF of gates) and at the outputs. As first built the loop had 12 to 25 degrees of phase margin and rang at about 6 MHz after every trial (design note "Preamp output common mode rang after every trial"). A series RC from `cm` to VSS, XRDAMP (about 50 kOhm) and XCDAMP (about 1.8 pF, a 30 x 30 um MIM, the largest that the kit's generator draws), makes `cm` resistive above 1.7 MHz, and the loop then crosses over on the outputs' own pole. The differential signal does not see the network, because `cm` is an AC ground for it.
 
 `sarbench/cmloop.py` breaks the schematic at `cm`: the gates of the loads and cascodes move to a node of their own, joined to `cm` through a zero-volt probe source with a current probe beside it, and the loop gain comes from two AC runs by double injection, which keeps the loading on both sides of the break. The comparator holds TOP and VTH at VREF/2, with the real ladder, bias and latch, and runs once tracking (SAMPLE high, the storage capacitors on `mid`) and once converting (SAMPLE low, the latch inputs floating).
 
 | condition | DC loop gain (dB) | crossover tracking, converting (MHz) | phase margin tracking, converting (degrees) | gain margin, least (dB) |
 |---|---|---|---|---|
-| tt | 39.7 | 1.35, 1.99 | 72.4, 89.0 | 17.0 |
-| ss_cold | 39.1 | 1.00, 1.44 | 74.6, 89.8 | 17.8 |
-| ff_hot | 39.8 | 1.68, 2.42 | 72.7, 88.4 | 17.6 |
-| ff, 125 C, 1.62 V | 39.8 | 1.64, 2.35 | 72.8, 88.5 | 17.7 |
-| sf, -40 C, 1.62 V | 39.4 | 1.27, 1.80 | 73.6, 90.9 | 17.6 |
-| fs, 125 C, 1.62 V | 39.5 | 1.21, 1.67 | 71.7, 86.2 | 18.6 |
-| ss_cold, passives low | 39.3 | 1.64, 2.32 | 75.6, 89.5 | 17.9 |
-| ff_hot, passives high | 39.4 | 1.02, 1.51 | 72.2, 88.3 | 17.2 |
+| tt | 39.7 | 1.40, 2.09 | 71.0, 88.4 | 16.7 |
+| ss_cold | 39.1 | 1.03, 1.50 | 73.3, 89.1 | 17.5 |
+| ff_hot | 39.8 | 1.75, 2.56 | 71.4, 88.0 | 17.2 |
+| ff, 125 C, 1.62 V | 39.8 | 1.71, 2.48 | 71.6, 88.0 | 17.4 |
+| sf, -40 C, 1.62 V | 39.0 | 1.32, 1.90 | 72.3, 90.3 | 17.3 |
+| fs, 125 C, 1.62 V | 40.0 | 1.26, 1.75 | 70.4, 85.6 | 18.3 |
+| ss_cold, passives low | 39.3 | 1.70, 2.45 | 74.5, 89.1 | 17.5 |
+| ff_hot, passives high | 39.5 | 1.06, 1.59 | 70.8, 87.6 | 16.9 |
 | tt, undamped | 39.7 | 4.33, 6.19 | 13.0, 13.2 | 3.1 |
 | ss_cold, undamped | 39.1 | 3.44, 4.97 | 22.1, 11.7 | 2.8 |
 | ff_hot, undamped | 39.8 | 5.02, 6.86 | 20.2, 25.1 | 5.8 |
 
-The row of the drawn comparator, cm_loop_overshoot, checks the same loop on the extraction, where it cannot be broken. `benches/cmloop.sp` drives VBP from a diode-connected copy of the tail's unit device and steps its current by 10%, so the tail steps by 10% within about 20 ns at every corner. The step first kicks the outputs (a current into their capacitance, about 33 mV) and the loop then brings the common mode back to a level a few mV from where it was. The figure is how far the settling swings past that level, as a share of the kick, which for a two-pole loop is the ratio of successive extrema and equals its step overshoot (about 9% at 60 degrees of phase margin). The undamped schematic swung 74% past it at tt. Figures of the drawn comparator are in the next table.
+The row of the drawn comparator, cm_loop_overshoot, checks the same loop on the extraction, where it cannot be broken. `benches/cmloop.sp` drives VBP from a diode-connected copy of the tail's unit device and steps its current by 10%, so the tail steps by 10% within about 20 ns at every corner. The step first kicks the outputs (a current into their capacitance, about 33 mV) and the loop then brings the common mode back to a level a few mV from where it was. The figure is how far the settling swings past that level, as a share of the kick, which for a two-pole loop is the ratio of successive extrema and equals its step overshoot (about 9% at 60 degrees of phase margin). The undamped schematic swung 74% past it at tt. The drawn comparator's figures come from its sign-off run.
 
 | cmloop, overshoot (%) | tt | ss_cold | ff_hot |
 |---|---|---|---|
+| extracted layout | 0 | 0 | 0.019 |
 | schematic | 0 | 0 | 0 |
 | schematic, undamped | 74.3 | | |
 
-Commands: `signoff sim benches/characterisation.toml cmloop_ac --corner tt,ss_cold,ff_hot -j 3`, `signoff sim benches/crossings.toml cmloop_ac --corner ss_cold,ff_hot_low_supply,sf_cold,fs_hot,ss_cold_passives_low,ff_hot_passives_high -j 3` and `signoff sim signoff/sar_comparator.toml cmloop --corner tt,ss_cold,ff_hot -j 3`, the undamped rows on a scratch copy without XRDAMP and XCDAMP. View: schematic.
+Commands: `signoff sim benches/characterisation.toml cmloop_ac --corner tt,ss_cold,ff_hot -j 3`, `signoff sim benches/crossings.toml cmloop_ac --corner ss_cold,ff_hot_low_supply,sf_cold,fs_hot,ss_cold_passives_low,ff_hot_passives_high -j 3` and `signoff sim signoff/sar_comparator.toml cmloop --corner tt,ss_cold,ff_hot -j 3 --schematic`, the undamped rows on a scratch copy without XRDAMP and XCDAMP (view: schematic), and `signoff run signoff/sar_comparator.toml` for the extracted layout.
 
 ### Phase sequence
 

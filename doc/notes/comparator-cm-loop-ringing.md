@@ -17,17 +17,18 @@ while converting.
 
 ## Fix
 A series RC from `cm` to VSS, XRDAMP (res_high_po, W = 0.35 um, L = 51 um, about 50 kOhm) and
-XCDAMP (31 x 31 um MIM, about 1.9 pF). Above its zero near 1.6 MHz the node is resistive, so
+XCDAMP (30 x 30 um MIM, about 1.8 pF, the largest single MIM that the kit's generator draws). Above its zero near 1.7 MHz the node is resistive, so
 the strings and XRDAMP form a flat divider and the outputs' own pole sets a single-pole
 crossover near 1.5 to 2.4 MHz. The differential signal never sees the network, because `cm` is
 an AC ground for it. A capacitor across each half of the strings was not used, because it
 would load the differential outputs and slow the settling after a saturating trial.
 
-With the damping the loop has 72 to 76 degrees of phase margin while tracking and 86 to 91
-degrees while converting, and at least 17 dB of gain margin, at the three corners and the six
+With the damping the loop has 70 to 75 degrees of phase margin while tracking and 86 to 90
+degrees while converting, and at least 16.7 dB of gain margin, at the three corners and the six
 crossings. After a 10% step of the tail current the output common mode settles without passing
-its final value (0% overshoot at tt, ss_cold and ff_hot), where the undamped loop swung 74% of
-its first excursion past it.
+its final value on the schematic (0% at tt, ss_cold and ff_hot) and passes it by at most 0.019%
+on the drawn cell, where the undamped loop swung 74% of its first excursion past it. A first cut
+with a 31 um capacitor gave the same margins within 2 degrees.
 
 ## How it was shown
 The loop gain comes from `sarbench/cmloop.py`, which breaks the schematic at `cm` and finds the
@@ -38,6 +39,6 @@ loop gain by double injection (Middlebrook), checked against loops with a known 
 and the first of these on a scratch copy of the project with XRDAMP and XCDAMP taken out for
 the undamped figures.
 The step response is `benches/cmloop.sp`, the bench of the comparator's cm_loop_overshoot row:
-`signoff sim signoff/sar_comparator.toml cmloop --corner tt,ss_cold,ff_hot`, run on the
-schematic with and without the damping. The comparator record, "Common-mode loop", has the
+`signoff sim signoff/sar_comparator.toml cmloop --corner tt,ss_cold,ff_hot --schematic`, run
+with and without the damping, and `signoff run signoff/sar_comparator.toml` on the drawn cell. The comparator record, "Common-mode loop", has the
 tables.
