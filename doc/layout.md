@@ -212,7 +212,7 @@ The delay chain with its three MIM capacitors, and the reset and join gates, for
 
 VSS is the only net that taps the substrate, through the NMOS rings, and it is the body of every resistor, which has no ring of its own. Metal2 spines carry VDD and VSS down the right side, and the rails below the preamp also reach a pair on the left. The inner nets that benches probe are labelled with the extraction's form of their schematic name (Xpreamp/dp becomes xpreamp_dp), because Magic takes no slash in a label: outp and outn, xpreamp_ with dp, dn, cm, inp, tail, casp, casn, mid, s2, rst_on, rst_onb, join_on, join_onb and cmd, and xlatch_ with dn, dp, seta, setb, hold, holdb, en and tail1.
 
-The MIM generator draws sides of at most 30 um unless its limits are lifted. The script lifts them for XCDAMP, which is 31 um in the schematic, as the bias and ladder scripts lift the resistor width limits, and both decks accept it.
+XCDAMP is 30 x 30 um, the largest side that the kit's MIM generator draws, so every device of the cell comes from a generator within its own limits.
 
 ## Ports
 
