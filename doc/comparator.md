@@ -174,40 +174,42 @@ The minimum and maximum of OUTP and OUTN are taken from 1.6 us to the next decis
 
 | ss_cold (VDD 1.62 V, mid 0.648 V) | conversion, TOP 0 V | conversion, TOP 1.2 V | hold, TOP 0 V | hold, TOP 1.2 V |
 |---|---|---|---|---|
-| OUTP min, max (V) | 0.337, 1.071 | 0.672, 1.729 | 0.337, 1.071 | 0.672, 1.732 |
-| OUTN min, max (V) | 0.672, 1.638 | 0.336, 1.072 | 0.672, 1.639 | 0.336, 1.072 |
-| headroom of the highest latch input to VDD (mV) | -18 | -109 | -19 | -112 |
-| reset switch current, largest (fA) | 0.00002 | 0.0018 | 0.00002 | 0.0020 |
-| gain to the latch inputs | 10.46 | 10.46 | 10.46 | 10.46 |
-| stored offset change, referred to the input (uV) | 12.2 | 10.9 | -8.9 | 107.9 |
-| the same 2 us after the return (uV) | 12.4 | 11.3 | -9.3 | 112.7 |
-| error at the next decision after the return (uV) | -331 | 378 | -352 | 471 |
+| OUTP min, max (V) | 0.341, 1.111 | 0.680, 1.746 | 0.341, 1.111 | 0.680, 1.746 |
+| OUTN min, max (V) | 0.680, 1.638 | 0.340, 1.112 | 0.680, 1.639 | 0.340, 1.112 |
+| headroom of the highest latch input to VDD (mV) | -18 | -126 | -19 | -126 |
+| reset switch current, largest (fA) | 1.9e-05 | 0.0042 | 2e-05 | 0.0042 |
+| gain to the latch inputs | 10.52 | 10.52 | 10.52 | 10.53 |
+| stored offset change, referred to the input (uV) | 15.2 | 5.4 | -11.2 | 43.6 |
+| the same 2 us after the return (uV) | 16.2 | 6.4 | -12.9 | 46.4 |
+| error at the next decision after the return (uV) | -311 | 384 | -339 | 425 |
 
 | ff_hot (VDD 1.98 V, mid 0.792 V) | conversion, TOP 0 V | conversion, TOP 1.2 V | hold, TOP 0 V | hold, TOP 1.2 V |
 |---|---|---|---|---|
-| OUTP min, max (V) | 0.421, 1.141 | 0.643, 1.546 | 0.421, 1.141 | 0.640, 1.547 |
-| OUTN min, max (V) | 0.656, 1.462 | 0.418, 1.140 | 0.656, 1.464 | 0.418, 1.140 |
-| headroom of the highest latch input to VDD (mV) | 518 | 434 | 516 | 433 |
+| OUTP min, max (V) | 0.422, 1.143 | 0.583, 1.580 | 0.422, 1.143 | 0.584, 1.580 |
+| OUTN min, max (V) | 0.619, 1.498 | 0.418, 1.143 | 0.620, 1.498 | 0.418, 1.143 |
+| headroom of the highest latch input to VDD (mV) | 482 | 400 | 482 | 400 |
 | reset switch current, largest (fA) | 0.32 | 0.35 | 0.32 | 0.35 |
-| gain to the latch inputs | 12.40 | 12.40 | 12.39 | 12.39 |
-| stored offset change, referred to the input (uV) | 16.5 | -21.0 | 205.4 | -228.2 |
-| the same 2 us after the return (uV) | 16.0 | -20.6 | 214.3 | -238.2 |
-| error at the next decision after the return (uV) | 4.8 | -10.7 | 203.3 | -228.7 |
+| gain to the latch inputs | 12.29 | 12.29 | 12.28 | 12.28 |
+| stored offset change, referred to the input (uV) | 20.2 | -11.8 | 212.5 | -179.1 |
+| the same 2 us after the return (uV) | 19.9 | -10.6 | 221.7 | -186.0 |
+| error at the next decision after the return (uV) | 6 | 3 | 208 | -173 |
 
 | ff, 125 C, 1.62 V (mid 0.648 V) | conversion, TOP 0 V | conversion, TOP 1.2 V | hold, TOP 0 V | hold, TOP 1.2 V |
 |---|---|---|---|---|
-| OUTP min, max (V) | 0.309, 0.915 | 0.526, 1.340 | 0.309, 0.915 | 0.523, 1.341 |
-| OUTN min, max (V) | 0.561, 1.253 | 0.301, 0.915 | 0.561, 1.255 | 0.301, 0.915 |
-| headroom of the highest latch input to VDD (mV) | 367 | 280 | 365 | 279 |
-| reset switch current, largest (fA) | 6.3 | 7.6 | 6.3 | 7.6 |
-| gain to the latch inputs | 11.96 | 11.96 | 11.96 | 11.96 |
-| stored offset change, referred to the input (uV) | 7.5 | -15.0 | 84.0 | -154.2 |
-| the same 2 us after the return (uV) | 6.2 | -13.5 | 87.0 | -160.3 |
-| error at the next decision after the return (uV) | -4.2 | -3.7 | 75.3 | -149.3 |
+| OUTP min, max (V) | 0.309, 0.917 | 0.462, 1.375 | 0.309, 0.917 | 0.462, 1.375 |
+| OUTN min, max (V) | 0.523, 1.274 | 0.301, 0.917 | 0.524, 1.274 | 0.301, 0.917 |
+| headroom of the highest latch input to VDD (mV) | 346 | 245 | 346 | 245 |
+| reset switch current, largest (fA) | 6.2 | 7.6 | 6.2 | 7.6 |
+| gain to the latch inputs | 11.88 | 11.88 | 11.87 | 11.87 |
+| stored offset change, referred to the input (uV) | 9.4 | -15.7 | 104.3 | -156.5 |
+| the same 2 us after the return (uV) | 8.4 | -13.6 | 108.4 | -161.8 |
+| error at the next decision after the return (uV) | -5 | 0 | 94 | -147 |
 
-The reset at 0.4 VDD keeps both latch inputs inside the rails at ff_hot and at ff, 125 C, 1.62 V, with at least 0.28 V to spare, but not at ss_cold. There the preamp's saturated swing is the largest (the rising input moves by 1.08 V) and the rising input still ends 109 mV above VDD in a conversion and 112 mV in a 100 us hold, against 128 and 131 mV with the reset at VDD/2. The reset switch's junction then carries about 2 aA at -40 C, and the stored offset moves by at most 0.11 mV (0.023 LSB), so the decisions are not disturbed, but the design review's aim that both inputs stay inside the rails is missed at ss_cold. A lower reset level alone does not close it, because the falling input ends only 0.34 V above VSS. The error at the next decision at ss_cold, about 0.35 to 0.47 mV, is the preamp's own recovery from the rail 450 ns after TOP returns, and it is absent 2 us later. The stored offset changes by up to 0.24 mV over a 100 us hold at ff_hot, through the reset switches' leakage, which is 0.05 LSB.
+These runs were made with the common-mode damping in place. Both latch inputs stay inside the rails at ff_hot and at ff, 125 C, 1.62 V, with at least 0.25 V to spare, but not at ss_cold, where the rising input peaks 126 mV above VDD (109 mV before the damping, whose slower loop lets the outputs' common mode move a little further). The preamp's static swing is only about 0.5 V of that. The rest comes in a spike at every falling edge of CMPCLK, when the latch's precharge pulls the drain of the fully-on input device from ground to VDD and kicks its floating gate, and the same kickback ratchets both inputs' common mode up from `mid` over the first decisions (design note "Latch input above VDD at ss_cold is kickback, not the preamp's swing", with the attempts to close it). The reset switches carry a few aA at -40 C, and the stored offset moves by at most 44 uV at ss_cold, less than before the damping. The error at the next decision at ss_cold, -0.34 to 0.43 mV, is the preamp's own recovery from the rail 450 ns after TOP returns, about as before the damping (-0.35 to 0.47 mV), and it is absent 2 us later. The stored offset changes by up to 0.21 mV over a 100 us hold at ff_hot, through the reset switches' leakage, which is 0.05 LSB.
 
-Commands: `signoff sim benches/characterisation.toml comparator_excursion --corner ss_cold,ff_hot -j 2` and `... --corner ff_hot --at vdd=1.62 --out build/signoff/exc_ff_low -j 1`, run on 2026-12-25 on the design with the 0.4 VDD reset. View: schematic (the core is not in the deck).
+The latch's first-stage drain DP, which floats while its precharge is off, is pushed up to 1.709 V at ss_cold (89 mV above VDD) by the regeneration about 60 ns into a decision with TOP at 1.2 V, and DN to 1.642 V. That is far below a junction's turn-on and is left as it is.
+
+Commands: `signoff sim benches/characterisation.toml comparator_excursion --corner ss_cold,ff_hot -j 2` and `... --corner ff_hot --at vdd=1.62`, run on the design with the common-mode damping (a 31 um XCDAMP, since made 30 um). The DP and DN peaks come from a scratch copy of the ss_cold deck cut to one conversion and saving the latch's nodes. View: schematic (the core is not in the deck); the reset switches' currents are device currents, so this bench stays on the schematic.
 
 ### Offset drift
 
