@@ -6,9 +6,12 @@ worst corners. Each finding below was fixed in the plan or in the design, and ea
 the test or run that shows the fix. DR1 to DR9 come from the first review of the plan, SR1 to
 SR4 from a second reading of the plan and the specification, which simulated nothing, and AR1 to
 AR9 from the review of the comparator change (offset storage), which was made by hand
-calculation before the change was built. No limit of the specification was eased for any of
-them. Figures below come from the schematic of the comparator, bias and ladder with the drawn
-core's capacitance-only extraction, unless a row says otherwise.
+calculation before the change was built. CR1 to CR6 come from a review of the complete
+converter, read as netlists and as the waveforms of one pair of conversions at tt, and LR1 to
+LR5 from a review of the plan to draw the comparator, ladder and bias, made by hand estimate.
+No limit of the specification was eased for any of them. Figures in the rows up to AR9 come
+from the schematic of the comparator, bias and ladder with the drawn core's capacitance-only
+extraction, and those of CR1 to LR5 from the view that each row names.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +90,9 @@ core's capacitance-only extraction, unless a row says otherwise.
      - minor
      - The heads of res_high_po carry no temperature coefficient, so narrow fine units move the
        trim step by -3.1% at 125 C.
-     - Every ladder resistor is 2 um wide.
+     - Every ladder resistor has one width, first 2 um and now 1.41 um, the kit's discrete width
+       that its generator draws (design note "Resistors moved to the kit's discrete
+       width").
      - The trim_step_drift row.
    * - SR1
      - serious
@@ -193,9 +198,12 @@ core's capacitance-only extraction, unless a row says otherwise.
        output common mode (0.36 to 0.48 V) and the other up by 0.5 to 1.1 V. The latch has an
        NMOS lvt input pair. A reset level of VDD/2 let the rising input reach 0.13 V above VDD at
        ss_cold. At 0.4 VDD both inputs stay inside the rails at ff_hot and at ff, 125 C, 1.62 V
-       (0.28 V to spare), but at ss_cold the rising input still reaches 0.11 V above VDD, with
-       the stored offset moved by at most 0.11 mV. That part of the fix is open, in the pending
-       list (design note "Latch input above VDD at ss_cold with TOP at a rail").
+       (at least 0.25 V to spare with the common-mode damping of CR1), but at ss_cold the rising
+       input still peaks 0.126 V above VDD, with the stored offset moved by at most 44 uV. The
+       excess is kickback from the latch's precharge onto the floating input, not the preamp's
+       swing, and a clamp between dp and dn, a smaller latch pair and a lower reset level did not
+       close it. That part is open, in the pending list (design note "Latch input above VDD at
+       ss_cold is kickback, not the preamp's swing").
      - The comparator record, TOP at 0 V and 1.2 V for a conversion and a 100 us test-mode
        hold at ff_hot, ss_cold and ff, 125 C, 1.62 V; the conversion rows with both end inputs
        at every corner.
@@ -209,3 +217,75 @@ core's capacitance-only extraction, unless a row says otherwise.
      - The preamp input leaks at most 33 pA from TOP at ff_hot and 1.62 V, TOP at 0 V (15 pA
        through the VTH switch), from an operating point of the preamp with the join closed;
        held_error at ff_hot.
+   * - CR1
+     - serious
+     - The preamp's output common mode rang at about 6 MHz after every trial, 190 to 250 mV
+       with each half-cycle about 0.6 of the one before. The loop through the NMOS loads' gates
+       at ``cm`` had 12 to 25 degrees of phase margin and 2.8 to 8.2 dB of gain margin.
+     - A series RC from ``cm`` to VSS (XRDAMP, about 50 kOhm, and XCDAMP, a 30 um MIM of about
+       1.8 pF), which the differential signal does not see (design note "Preamp output common
+       mode rang after every trial").
+     - ``benches/characterisation.toml`` and ``benches/crossings.toml``, bench cmloop_ac
+       (``sarbench/cmloop.py``, the loop broken at ``cm`` on the schematic): at least 70.4
+       degrees of phase margin and 16.7 dB of gain margin at the three corners and six
+       crossings. The cm_loop_overshoot row of sar_comparator on the extraction: 0, 0 and
+       0.019%. The excursion bench and the conversion rows.
+   * - CR2
+     - serious
+     - model_agreement sat at its limit at every corner: two of eight inputs one code apart,
+       never traced.
+     - convert compares its own eight conversions with the model and prints the residue at the
+       last decision from both. The trace found the group weights measured with the preamp's
+       input joined to TOP and switched away from VTH, a 0.26% gain error of the model's DAC,
+       and at ff_hot the model's noise draw turning two last decisions that sat within 0.04 LSB
+       of the threshold. The weights are now taken about VTH with the input on VTH, and the
+       eight inputs are converted with the model's noise off (design note "Model one code
+       apart from the transistors at two inputs").
+     - The model_agreement row (convert.agreement_lsb) and the residue differences that convert
+       prints at every corner.
+   * - CR4
+     - minor
+     - The smallest break before make of the comparator's phases, 1.12 ns at ff_hot, had no
+       mismatch run.
+     - Run on 20 mismatch samples at ff_hot and ss_cold. The order holds on every sample.
+     - The comparator record, "Phase sequence": smallest gap 0.96 ns at ff_hot and 1.74 ns at
+       ss_cold on the rising edge, 1.66 ns and 6.11 ns on the falling edge.
+   * - LR1
+     - serious
+     - The start-up bench read bias device currents by instance name, which signoff renumbers
+       in an extracted cell, so bias_startup would fail as soon as the bias was drawn.
+     - The start-up bench settles on the bias's own supply current through a bench source, and
+       the device currents (start-up branch, leakage, unit current) move to the schematic bench
+       bias_branch. The comparator bench checks the bias on VBP instead of the tail's current,
+       and the noise bench reads no device current.
+     - bias_startup in sar_adc and sar_bias on the extraction (10.45, 12.28 and 10.15 us at tt,
+       ss_cold and ff_hot in sar_bias).
+   * - LR2
+     - serious
+     - A capacitor across each half of the strings, the first damping proposed, loads the
+       differential outputs and slows the settling after a saturating trial. A clamp for AR8
+       that bites at ss_cold conducts at a 3.5 sigma stored offset at ff_hot. A loop cannot be
+       broken inside a flat extraction.
+     - The damping is at ``cm`` to VSS. The margin is shown on the schematic with the loop
+       broken at ``cm``, and the extraction is held to the overshoot of the output common mode
+       after a 10% tail step. No clamp was adopted (AR8).
+     - The cmloop_ac runs and the cm_loop_overshoot row as in CR1. At ff_hot the gain at the
+       latch inputs is 11.3 to 14.2 on 20 mismatch samples, and the error 450 ns after a return
+       from a rail at ss_cold is -0.34 to 0.43 mV, as before the damping.
+   * - LR3
+     - serious
+     - With preamp and latch drawn as two cells, the floating nodes OUTP and OUTN would be
+       joined in the undrawn analog top, outside every extraction.
+     - One cell, sar_comparator, holds both with OUTP and OUTN routed inside as mirror images.
+       Its row is the loop's stability, and the offset row stays in the converter on the drawn
+       comparator.
+     - ``signoff/sar_comparator.toml``; the extraction gives OUTP and OUTN within 2.6 aF of each
+       other (doc/layout.md, "Drawn comparator"); the offset row of sar_adc.
+   * - LR4
+     - serious
+     - Drawing the preamp first and adding the damping and a clamp afterwards would break LVS
+       and draw the cell twice.
+     - The damping was settled on the schematic before drawing, and only the wire estimates
+       were removed for LVS. The damping capacitor later went from 31 to 30 um, the MIM
+       generator's largest side, a change of one generator call.
+     - LVS of sar_comparator, and the loop margins at 30 um in the comparator record.
