@@ -4,22 +4,22 @@
 The latch's regenerating stage has a time constant under 100 ps. With the long steps that
 ngspice takes between clock edges, the trapezoidal rule turns that growing mode into one that
 flips sign every step, and the latch then decides on numerical error instead of its input.
-The input stage integrates for a few ns first, so the decision comes 5 to 6 ns after CMPCLK
-rises for a 0.1 LSB input at every corner.
-A source that drives nothing but has a corner every 100 ps from 0.5 ns to 12.5 ns after each
-rising edge of CMPCLK holds the step there to 100 ps or less.
+A source that drives nothing but has a corner every 200 ps from 0.5 ns to 12.5 ns after each
+rising edge of CMPCLK keeps the step there at about 80 ps or less, because ngspice starts again
+at a tenth of the gap after every corner and doubles from there. Corners every 100 ps gave the
+same trip points within 10 uV with 1.5 times as many time points in a decision.
 
 The flip-flops of the logic netlist need the same care at the rising edges of CLK. Steps of
 200 to 400 ps through the edge let the guard flip-flop's new state reach the trial register
 within the same edge, so a conversion started with a decision already taken. Corners every
-50 ps from 0.6 ns to 2.6 ns after each rising CLK edge keep the step short there.
+100 ps from 0.6 ns to 2.6 ns after each rising CLK edge keep the step at 40 ps or less there.
 """
 
 import argparse
 from pathlib import Path
 
-DECISION_WINDOW = (0.5, 12.5, 0.1)
-CLOCK_WINDOW = (0.6, 2.6, 0.05)
+DECISION_WINDOW = (0.5, 12.5, 0.2)
+CLOCK_WINDOW = (0.6, 2.6, 0.1)
 
 
 def window(edge_ns, start, stop, spacing):
@@ -62,7 +62,7 @@ def main():
     parser.add_argument("--clock-count", type=int, default=0,
                         help="rising CLK edges one microsecond apart to guard in every period")
     parser.add_argument("--decision-spacing", type=float,
-                        help="corner spacing in ns after each CMPCLK rise (default 0.1)")
+                        help="corner spacing in ns after each CMPCLK rise (default 0.2)")
     parser.add_argument("output", type=Path)
     args = parser.parse_args()
     if args.first + args.count > args.period:

@@ -22,7 +22,9 @@ def test_decision_windows_follow_cmpclk():
     times = gen_guard.corners(5, 8)
     assert times[0] == 5000.5
     assert times[-1] == 12012.5
-    assert 5012.5 in times and 5012.6 not in times
+    assert 5012.5 in times and 5012.7 not in times
+    spacing = [later - earlier for earlier, later in zip(times, times[1:]) if 5000 < earlier < 5012.5]
+    assert max(spacing) < 0.201
     assert not any(4000 < time < 5000 for time in times)
 
 
@@ -31,7 +33,7 @@ def test_clock_windows_follow_the_rising_edges():
     assert 500.6 in times and 502.6 in times
     assert 15500.6 in times and 16500.6 not in times
     spacing = [later - earlier for earlier, later in zip(times, times[1:]) if 500 < earlier < 502.6]
-    assert max(spacing) < 0.051
+    assert max(spacing) < 0.101
 
 
 def test_only_the_corners_alternate():
