@@ -5,7 +5,7 @@ The latch's regenerating stage has a time constant under 100 ps. With the long s
 ngspice takes between clock edges, the trapezoidal rule turns that growing mode into one that
 flips sign every step, and the latch then decides on numerical error instead of its input.
 A source that drives nothing but has a corner every 200 ps from 0.5 ns to 12.5 ns after each
-rising edge of CMPCLK keeps the step there at about 80 ps or less, because ngspice starts again
+rising edge of CMPCLK keeps the step there at about 100 ps or less, because ngspice starts again
 at a tenth of the gap after every corner and doubles from there. Corners every 100 ps gave the
 same trip points within 10 uV with 1.5 times as many time points in a decision.
 
