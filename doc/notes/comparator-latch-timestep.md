@@ -36,3 +36,21 @@ These figures are from the schematic, by `signoff sim benches/characterisation.t
 --corner tt`, by `make crossings` (see "Block benches at the crossings") and by the same deck with
 the reltol line removed or with `0 50p` added to its transients, run through scratch
 configurations under build/dev/ that are not kept.
+
+## Later: a guard with half the corners
+
+Each corner of the guard is a breakpoint, after which ngspice starts again at a tenth of the gap
+and doubles, so corners every 100 ps cost four to five time points each, three quarters of a
+test-mode decision's points. With corners every 200 ps the longest step in the window is 105
+ps and a decision takes 482 time points instead of 742. On the decision deck with the drawn
+comparator, trip points searched to 6 uV with corners every 50, 100 and 200 ps agreed exactly at
+ff_hot (-0.479 mV) and within 44 uV at ss_cold (-0.277, -0.321 and -0.312 mV). With the drawn
+latch a decision near the trip point takes 17 to 20 ns, longer than the 12.5 ns window, and a
+window of 60 ns at 200 ps gave -0.259 mV at ss_cold, 62 uV (0.013 LSB) from the 100 ps window.
+That is below the offset bench's resolution of 40 uV plus its rounding, and the window was kept.
+The corners after each rising CLK edge went from 50 to 100 ps, which keeps those steps at 40 ps
+or less, against the 200 to 400 ps that broke the logic netlist.
+
+These runs used the project's trip search (`sarbench.trim.trip_point`) in scratch sessions on the
+decks that `signoff sim signoff/sar_adc.toml trim --corner ff_hot --samples 0` and `... trim
+--corner ss_cold --samples 20` wrote (sample 1), with the guard lines replaced.
