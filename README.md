@@ -9,22 +9,36 @@ The input is sampled onto the top plate of a 256-unit MIM capacitor DAC through 
 transmission gate whose half-width dummies switch on the opposite phase and take back the
 channel charge. The top plate is compared with a trimmed threshold near VREF/2 by a cascoded
 preamplifier and a double-tail latch, and the SAR logic steps the DAC bottom plates through a
-binary search. The sampler, the array and its bottom-plate drivers are one drawn cell, sar_core.
+binary search. Every analog block is drawn: the sampler, the array and its bottom-plate drivers
+are one cell, sar_core, and the comparator (preamp and latch together, sar_comparator), the
+threshold ladder (sar_threshold) and the bias (sar_bias) are three more. The analog top sar_afe
+joins them with estimated wire loads on TOP, VTH and VBP.
 
 The comparator stores its own offset while the converter tracks. The preamp's input sits on VTH
 and its outputs charge two storage capacitors whose latch side is held at 0.4 VDD. When the
 input is held, the latch side is let go first, then the preamp's input leaves VTH and joins TOP,
 so every decision compares TOP with VTH around the stored state, and only the latch's small
-offset, divided by the preamp's gain of 11 to 14, is left for the trim and for drift.
+offset, divided by the preamp's gain of 11 to 14, is left for the trim and for drift. The
+preamp's output common mode is held by its NMOS loads, whose gates sit on the midpoint `cm` of
+the resistor strings, and a series RC from `cm` to VSS keeps that loop at 70 degrees of phase
+margin or more.
+
+The specification names a StrongARM latch. The comparator uses a double-tail latch instead,
+because its inputs float on the storage capacitors. A StrongARM's input pair fills its channel
+when the clock turns its tail on, and the charge that it draws from the two floating inputs
+differs with their levels by more than the signal, which gave trip points set by the latch's own
+offset (design note "Latch inputs kicked by the input pair's channel charge"). The double-tail
+latch biases its input pair from the hold on, so the channel charge is in place before the
+inputs float, and the clock only releases the precharge of the pair's drains.
 
 ```
- VIN ──10k──┐        sar_core (drawn)
-            └── sampler (TG + half-width dummies) ──┬── TOP ─/─► sar_preamp ─||─► sar_latch ─► DEC ──┐
+ VIN ──10k──┐        sar_core (drawn)                       sar_comparator (drawn)
+            └── sampler (TG + half-width dummies) ──┬── TOP ─/─► preamp ─||─► latch ─► DEC ───────────┐
                                                     │            ▲ (offset storage)                  │
-                256-unit array, 9 drivers ──────────┘           VTH ◄── sar_threshold                │
+                256-unit array, 9 drivers ──────────┘           VTH ◄── sar_threshold (drawn)        │
                         ▲ BP_N[8:0]                              ▲ TRIM[5:0]                         │
                         └──────────── SAMPLE, CMPCLK ◄── sar_logic ◄── CLK START TEST TCODE ◄────────┘
- sar_bias (beta multiplier, self-disabling start-up) ──► preamp tail
+ sar_bias (drawn; beta multiplier, self-disabling start-up) ──► preamp tail
 ```
 
 ## Results
@@ -106,15 +120,28 @@ pytest tests and the whole sign-off, and prints the pending list):
 Its test command is `make ci`. The build needs ngspice, Icarus Verilog, Yosys, Magic, Netgen,
 KLayout, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the sky130A PDK under
 `$PDK_ROOT`, and Python packages from `requirements.txt`, which the Makefile installs into
-`build/venv`. `make core` draws the core into
-`build/core/sar_core.gds` with the Magic script `layout/sar_core.tcl`.
+`build/venv`. Each drawn cell has a Magic script under `layout/` that places the kit's device
+generators, and a make target that writes its GDS (`make` builds all four):
 
-The sign-off is made by `signoff`, a tool this project needs and does not contain. It signs two
-configurations: `signoff/sar_core.toml`, the drawn core (DRC, LVS, extraction and the DAC's DNL on
-the extracted core alone), and `signoff/sar_adc.toml`, the whole converter at every corner with
-the core's extraction in place of the sampler and DAC schematics. Each holds its figures to the
-specification's limits. Only `SIGNOFF PASS`, its last line, is signed off. `SIGNOFF OPEN` means
-that everything that failed stands in `signoff/pending`.
+| cell | script | target | GDS |
+|---|---|---|---|
+| sar_core | layout/sar_core.tcl | core | build/core/sar_core.gds |
+| sar_comparator | layout/sar_comparator.tcl | comparator-layout | build/layout/comparator/sar_comparator.gds |
+| sar_threshold | layout/sar_threshold.tcl | threshold-layout | build/layout/threshold/sar_threshold.gds |
+| sar_bias | layout/sar_bias.tcl | bias-layout | build/layout/bias/sar_bias.gds |
+
+The sign-off is made by `signoff`, a tool this project needs and does not contain. Only
+`SIGNOFF PASS`, its last line, is signed off, and `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`. It signs five configurations, each holding its figures to
+the specification's limits:
+
+| configuration | what it signs |
+|---|---|
+| signoff/sar_core.toml | the drawn core: DRC, LVS, extraction and the DAC's DNL on the extracted core alone |
+| signoff/sar_comparator.toml | the drawn comparator: DRC, LVS, extraction and the overshoot of the preamp's output common mode after a 10% step of its tail current |
+| signoff/sar_threshold.toml | the drawn ladder: DRC, LVS, extraction and the trim step and its drift on the ladder alone |
+| signoff/sar_bias.toml | the drawn bias: DRC, LVS, extraction and its start-up, loaded by the preamp's tail, with the planted start-up fault |
+| signoff/sar_adc.toml | the whole converter at every corner, with the four drawn cells as their capacitance-only extractions |
 
 The logic is checked by two Icarus benches that run in seconds. `benches/sar_logic_tb.sv` runs
 the RTL around the real-number model through conversions across the range, short, held and late
@@ -129,8 +156,9 @@ signoff sim signoff/sar_adc.toml logic --corner tt
 build/venv/bin/python -m sarbench.logic bench --netlist build/logic/sar_logic.v
 ```
 
-Block characterisation outside CI is in `benches/characterisation.toml` (records in
-doc/comparator.md and doc/sampler-sweep.md), and `make crossings` runs each block's shortest
+Block characterisation outside CI is in `benches/characterisation.toml`, on the schematics, and
+`benches/characterisation_drawn.toml`, on the drawn cells' extractions (records in
+doc/comparator.md and doc/sampler-sweep.md). `make crossings` runs each block's shortest
 bench at the crossings of process, supply, temperature and passives (record in
 doc/crossings.md).
 
@@ -306,8 +334,8 @@ interface's own edges, not a layout error, and they are not counted.
 
 | path | contents |
 |---|---|
-| spice/ | one subcircuit per block, sar_core (the drawn core's schematic), sar_afe (analog top) and sar_adc (product top) |
-| layout/ | Magic script that draws sar_core from the PDK's device generators |
+| spice/ | one subcircuit per block, sar_core and sar_comparator (the schematics of two drawn cells that hold two blocks each), sar_afe (analog top) and sar_adc (product top) |
+| layout/ | Magic scripts that draw sar_core, sar_comparator, sar_threshold and sar_bias from the PDK's device generators |
 | rtl/ | SAR logic in SystemVerilog |
 | logic/ | Yosys synthesis to sky130_fd_sc_hd and the SPICE netlist writer |
 | model/ | real-number model of the analog top and its Icarus bench |
