@@ -20,7 +20,7 @@ XADC VIN VREF CLK RST_N START TEST TCODE7 TCODE6 TCODE5 TCODE4 TCODE3 TCODE2 TCO
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0) v(DONE) v(xadc.xafe.top) v(VREF) v(VDD)
+save v(D7) v(D6) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0) v(DONE) v(xadc.xafe.top) v(xadc.xafe.vth) v(xadc.cmpclk) v(VREF) v(VDD)
 tran 20n 97u
 meas tran supply find v(VDD) at=1u
 let half = supply/2
@@ -41,6 +41,18 @@ foreach k 4 39 74 110 145 181 216 251
     let code = 2*code + (level gt half)
   end
   echo "code_$k = $&code"
+
+  * residue at the last decision, where CMPCLK rises for the eighth time in the frame
+  let t_frame = frame*12u
+  meas tran t_last when v(xadc.cmpclk)=$&half rise=8 td=$&t_frame
+  if t_last lt t_frame + 10.5u or t_last gt t_frame + 11.5u
+    echo "the last decision for code $k came at $&t_last s, not 11 us into its frame"
+    quit 1
+  end
+  meas tran top_last find v(xadc.xafe.top) at=$&t_last
+  meas tran vth_last find v(xadc.xafe.vth) at=$&t_last
+  let residue = (top_last - vth_last)/(1.2/256)
+  echo "residue_$k = $&residue"
 
   * a from the first DAC step, a 64 LSB move of TOP
   let t_first = frame*12u + 4.4u

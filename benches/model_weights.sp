@@ -54,7 +54,7 @@ CDEC DEC 0 15f
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(xafe.top) v(SAMPLE) v(VDD)
+save v(xafe.top) v(xafe.vth) v(SAMPLE) v(VDD)
 tran 5n 18.2u
 
 meas tran supply find v(VDD) at=0.2u
@@ -75,5 +75,9 @@ foreach k 0 1 2 3 4 5 6 7
   let weight = (top_before + top_after)/2 - top_on
   echo "weight_$k = $&weight"
 end
+
+* VTH at mid-scale trim, in the hold at code 128
+meas tran vth_held find v(xafe.vth) at=0.9u
+echo "vth = $&vth_held"
 .endc
 .end

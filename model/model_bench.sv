@@ -72,7 +72,7 @@ module model_bench;
     endtask
 
     string mode, path;
-    int file, code, points, cycles;
+    int file, code, points, cycles, trim;
     real amplitude, frequency, phase, level, start_time;
     int codes [8] = '{4, 39, 74, 110, 145, 181, 216, 251};
 
@@ -91,11 +91,19 @@ module model_bench;
         #(PERIOD / 4) RST_N = 1'b1;
         #(2 * PERIOD);
 
-        // the eight code-centred inputs of the conversion rows
+        // The eight code-centred inputs of the conversion rows, each with the residue of its
+        // last decision in LSB
         if (mode == "codes") begin
+            if ($value$plusargs("trim=%d", trim)) begin
+                if (trim < 0 || trim > 63) begin
+                    $display("model bench: trim code %0d is outside 0 to 63", trim);
+                    $fatal(1);
+                end
+                TRIM = trim;
+            end
             foreach (codes[index]) begin
                 convert_dc((codes[index] + 0.5) * LSB, code);
-                $fdisplay(file, "%0d %0d", codes[index], code);
+                $fdisplay(file, "%0d %0d %.6f", codes[index], code, afe.residue / LSB);
             end
 
         // A coherent tone, one conversion every 100 us. The input and its exact slope are set at

@@ -3,9 +3,10 @@
 // While SAMPLE is high the top plate follows the input through the tracking time constant,
 // and when SAMPLE falls it keeps the held value plus the sampler's pedestal, then droops. The
 // bottom plates move it by each group's own weight, which already carries the top-plate
-// parasitics, and the comparator decides on every rising CMPCLK against VREF/2, the trim and its
-// offset, with a seeded normal draw for its noise. Every parameter is read from a file of
-// "name value" lines given by +model=PATH; without one the model is ideal.
+// parasitics. On every rising CMPCLK the comparator takes V(TOP) - V(VTH), the residue, and
+// decides whether it exceeds its offset plus a seeded normal draw for its noise, with VTH
+// stepped by the trim. Every parameter is read from a file of "name value" lines given by
+// +model=PATH; without one the model is ideal.
 `timescale 1ns / 1ps
 
 module sar_afe_model (
@@ -23,7 +24,8 @@ module sar_afe_model (
     // parameters, ideal until a file is read
     real vref = 1.2;
     real weight [8];              // V(TOP) falls by weight[k] when group k goes to VREF
-    real offset = 0.0;            // comparator threshold above VREF/2 at TRIM = 32, referred to TOP
+    real vth = -1.0;              // ladder output at TRIM = 32, VREF/2 unless the file gives it
+    real offset = 0.0;            // comparator threshold above VTH, referred to TOP
     real trim_step = 0.8e-3;
     real noise_rms = 0.0;         // estimate from .noise
     int  seed = 1;
@@ -43,6 +45,7 @@ module sar_afe_model (
     realtime hold_time = 0.0;
     logic [7:0] hold_code = 8'd128;
     real top;
+    real residue = 0.0;           // V(TOP) - V(VTH) at the latest decision
 
     typedef enum {PEDESTAL, DROOP, TAU} quantity_t;
 
@@ -86,8 +89,12 @@ module sar_afe_model (
         return held - held_droop * (now - hold_time) * 1e-9 - dac_shift(BP_N[8:1], hold_code);
     endfunction
 
+    function automatic real ladder();
+        return vth + (real'(TRIM) - 32.0) * trim_step;
+    endfunction
+
     function automatic real threshold();
-        return vref / 2 + (real'(TRIM) - 32.0) * trim_step + offset;
+        return ladder() + offset;
     endfunction
 
     // parameter file
@@ -120,6 +127,7 @@ module sar_afe_model (
                 // Icarus cannot take a case statement on a string here
                 if (name == "vref") vref = value;
                 else if (name == "weight") weight[index] = value;
+                else if (name == "vth") vth = value;
                 else if (name == "offset") offset = value;
                 else if (name == "trim_step") trim_step = value;
                 else if (name == "noise_rms") noise_rms = value;
@@ -136,6 +144,8 @@ module sar_afe_model (
             end
             $fclose(file);
         end
+        if (vth < 0.0)
+            vth = vref / 2;
         if (levels < 2 || levels > POINTS) begin
             $display("model: %0d levels, outside 2 to %0d", levels, POINTS);
             $fatal(1);
@@ -159,6 +169,7 @@ module sar_afe_model (
         real noise;
         noise = noise_rms * real'($dist_normal(seed, 0, 1_000_000)) / 1.0e6;
         top = top_plate($realtime);
+        residue = top - ladder();
         DEC <= #5 (top > threshold() + noise);
     end
 

@@ -70,11 +70,12 @@ def pair_deck(header, cells, pair, views=None, **values):
 
 
 def convert_eight(header, cells, folder, views=None, executor=None, **values):
-    """Codes of the eight inputs and the smallest a, from four runs of two frames.
+    """Figures of the eight inputs (code_K and residue_K for each code K), and the smallest a,
+    from four runs of two frames.
 
     The runs go to executor, side by side with whatever else it runs, or else one after the other.
     """
-    names = [[f"code_{k}" for k in pair] + ["a"] for pair in PAIRS]
+    names = [[f"{figure}_{k}" for k in pair for figure in ("code", "residue")] + ["a"] for pair in PAIRS]
 
     def convert_pair(index):
         simulator = Simulator(Path(folder) / f"pair{index}", timeout=1800)
@@ -85,7 +86,7 @@ def convert_eight(header, cells, folder, views=None, executor=None, **values):
     else:
         futures = [executor.submit(convert_pair, index) for index in range(len(PAIRS))]
         results = [future.result() for future in futures]
-    codes = {}
+    figures = {}
     for result in results:
-        codes.update({name: value for name, value in result.items() if name.startswith("code_")})
-    return codes, min(result["a"] for result in results)
+        figures.update({name: value for name, value in result.items() if name != "a"})
+    return figures, min(result["a"] for result in results)

@@ -75,3 +75,28 @@ def dnl_at_carries(levels):
             raise MeasurementError(f"V(TOP) at code {missing} is missing") from None
         dnl[upper] = step / mean_step - 1
     return dnl
+
+
+def agreement(transistor_codes, transistor_residues, model_codes, model_residues, inputs=TEST_CODES):
+    """Model against transistors on the same inputs, each map keyed by the input's code.
+
+    Returns the largest code difference and the residue differences (model less transistors,
+    in LSB) of every input.
+    """
+    values = {}
+    for name, figures in (("transistor code", transistor_codes), ("transistor residue", transistor_residues),
+                          ("model code", model_codes), ("model residue", model_residues)):
+        missing = [k for k in inputs if k not in figures]
+        if missing:
+            raise MeasurementError(f"no {name} for the inputs centred on {missing}")
+        column = np.array([figures[k] for k in inputs], dtype=float)
+        if not np.all(np.isfinite(column)):
+            raise MeasurementError(f"a {name} is not a finite number")
+        if name.endswith("code") and (np.any(column != np.round(column)) or np.any(column < 0)
+                                      or np.any(column > CODES - 1)):
+            raise MeasurementError(f"a {name} is not a whole code from 0 to {CODES - 1}")
+        values[name] = column
+
+    codes = int(np.max(np.abs(values["model code"] - values["transistor code"])))
+    differences = values["model residue"] - values["transistor residue"]
+    return codes, dict(zip(inputs, differences.tolist()))

@@ -1,9 +1,10 @@
-"""Model bench: block simulations at the corner, the real-number model with the RTL, and the
-same eight inputs converted on transistors.
+"""Model bench: block simulations at the corner, then the real-number model with the RTL.
 
 Every parameter of the model comes from a simulation made here, at the corner that signoff
 hands over. The comparator noise is an estimate from .noise, since ngspice devices are silent
-in transient, and every output that depends on it says so.
+in transient, and every output that depends on it says so. The conversion bench runs the same
+block simulations through submit_blocks and block_parameters, and compares the model with its
+own transistor conversions.
 """
 
 import os
@@ -15,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sarbench.adc import RTL_VIEW, convert_eight, deck_at
+from sarbench.adc import deck_at
 from sarbench.measure import LSB, TEST_CODES, MeasurementError, code_centred_inputs
 from sarbench.offset import TestMode
 from sarbench.spectrum import coherent_cycles, dnl_inl, enob, read_record, sndr_db, write_record
@@ -41,8 +42,8 @@ ERROR_READ = 7.8e-6
 DECISION_AFTER_HOLD = 0.5e-6
 # the trip at mid-scale trim is searched within 2.56 mV of VREF/2, and again within 10 mV
 OFFSET_WINDOW, OFFSET_WIDE = 2.56e-3, 10e-3
-# block simulations and transistor conversions share this many ngspice threads
-WORKERS = 5
+# ngspice threads of the block simulations
+WORKERS = 4
 # The model bench starts among the last runs of a sign-off, beside power, whose single runs are
 # longer, so its simulations run at a lower priority and take the cores that power leaves.
 NICENESS = 10
@@ -56,7 +57,7 @@ def submit_blocks(corner, pool):
     decks = {
         "hold": ("hold.sp", [f"{name}_mv_{k}" for name in ("pedestal", "error") for k in TEST_CODES]),
         "tau": ("model_tau.sp", [f"tau_{k}" for k in TEST_CODES]),
-        "weights": ("model_weights.sp", [f"weight_{k}" for k in range(8)]),
+        "weights": ("model_weights.sp", [f"weight_{k}" for k in range(8)] + ["vth"]),
         "noise": ("comparator_noise.sp", ["total_uv"]),
     }
 
@@ -90,15 +91,18 @@ def block_parameters(corner, futures):
     pedestal = pedestal_read + droop_rate * PEDESTAL_READ
 
     # The trip input carries the pedestal and the droop at mid-scale, which the model adds on
-    # its own, so they are taken out here.
+    # its own, so they are taken out here, and the offset is referred to VTH.
     offset = (
         trip_offset
+        + centre
+        - weights["vth"]
         + np.interp(centre, levels, pedestal)
         - np.interp(centre, levels, droop_rate) * DECISION_AFTER_HOLD
     )
 
     return {
         "vref": corner.vref,
+        "vth": weights["vth"],
         "weight": [weights[f"weight_{k}"] for k in range(8)],
         "offset": offset,
         "trip_offset": trip_offset,
@@ -111,7 +115,8 @@ def block_parameters(corner, futures):
 
 
 def write_parameters(path, parameters):
-    lines = [f"vref 0 {parameters['vref']:.9e}", f"offset 0 {parameters['offset']:.9e}",
+    lines = [f"vref 0 {parameters['vref']:.9e}", f"vth 0 {parameters['vth']:.9e}",
+             f"offset 0 {parameters['offset']:.9e}",
              f"noise_rms 0 {parameters['noise_rms']:.9e}", f"seed 0 {SEED}",
              f"levels 0 {len(parameters['level'])}"]
     lines += [f"weight {k} {value:.9e}" for k, value in enumerate(parameters["weight"])]
@@ -149,11 +154,23 @@ class Model:
         return output
 
 
-def read_codes(path, count):
+def read_codes(path, count, columns=None):
     rows = np.loadtxt(path, ndmin=2)
     if rows.shape[0] != count:
         raise MeasurementError(f"{path.name} holds {rows.shape[0]} rows, not {count}")
+    if columns is not None and rows.shape[1] != columns:
+        raise MeasurementError(f"{path.name} holds {rows.shape[1]} columns, not {columns}")
     return rows
+
+
+def convert_inputs(model, trim):
+    """Codes and last-decision residues (LSB) of the model at the eight inputs, keyed by code."""
+    rows = read_codes(model.run("codes", f"trim={trim}"), len(TEST_CODES), columns=3)
+    if list(rows[:, 0]) != list(TEST_CODES):
+        raise MeasurementError("the model converted other inputs than the eight of the rows")
+    codes = {k: float(code) for k, code in zip(TEST_CODES, rows[:, 1])}
+    residues = {k: float(residue) for k, residue in zip(TEST_CODES, rows[:, 2])}
+    return codes, residues
 
 
 def main():
@@ -161,18 +178,8 @@ def main():
         corner = Corner()
         os.nice(NICENESS)
         with ThreadPoolExecutor(WORKERS) as pool:
-            # the conversions are queued behind the block simulations and run as threads free up
-            blocks = submit_blocks(corner, pool)
-            converted, _ = convert_eight(corner.header, corner.netlist, corner.folder / "conversions",
-                                         views=RTL_VIEW, executor=pool, trim=TRIM_MID)
-            parameters = block_parameters(corner, blocks)
-        transistor = np.array([converted[f"code_{k}"] for k in TEST_CODES])
-
+            parameters = block_parameters(corner, submit_blocks(corner, pool))
         model = Model(corner.folder / "model", parameters)
-        rows = read_codes(model.run("codes"), len(TEST_CODES))
-        if list(rows[:, 0]) != list(TEST_CODES):
-            raise MeasurementError("the model converted other inputs than the eight of the rows")
-        modelled = rows[:, 1]
 
         cycles = coherent_cycles(TONE, SAMPLE_RATE, POINTS)
         amplitude = LSB * 256 / 2 * 10 ** (LEVEL_DBFS / 20)
@@ -190,19 +197,7 @@ def main():
         return 1
 
     print("note: comparator noise is an estimate from .noise, so sndr_db and enob are estimates too")
-    print(f"weight_sum_lsb = {sum(parameters['weight']) / LSB:.4f}")
-    for k, value in enumerate(parameters["weight"]):
-        print(f"weight_{k}_lsb = {value / LSB:.5f}")
-    print(f"trip_offset_mv = {parameters['trip_offset'] * 1e3:.4f}")
-    print(f"offset_mv = {parameters['offset'] * 1e3:.4f}")
-    print(f"noise_estimate_uv = {parameters['noise_rms'] * 1e6:.2f}")
-    print(f"pedestal_max_mv = {np.max(np.abs(parameters['pedestal'])) * 1e3:.4f}")
-    print(f"droop_max_mv_per_us = {np.max(np.abs(parameters['droop_rate'])) * 1e-3:.5f}")
-    print(f"tau_max_us = {np.max(parameters['tau']) * 1e6:.4f}")
-    for k, mine, theirs in zip(TEST_CODES, modelled, transistor):
-        print(f"model_code_{k} = {mine:.0f}")
-        print(f"transistor_code_{k} = {theirs:.0f}")
-    print(f"agreement_lsb = {np.max(np.abs(modelled - transistor)):.0f}")
+    print("\n".join(parameter_lines(parameters)))
     print(f"tone_cycles = {cycles}")
     print(f"sndr_db = {sndr:.3f}")
     print(f"enob = {enob(sndr):.3f}")
@@ -210,6 +205,22 @@ def main():
     print(f"inl_max_lsb = {linearity.max_inl_lsb:.4f}")
     print(f"missing_codes = {len(linearity.missing_codes)}")
     return 0
+
+
+def parameter_lines(parameters):
+    """Figures of the model's parameters, as both benches print them."""
+    lines = [f"weight_sum_lsb = {sum(parameters['weight']) / LSB:.4f}"]
+    lines += [f"weight_{k}_lsb = {value / LSB:.5f}" for k, value in enumerate(parameters["weight"])]
+    lines += [
+        f"vth_mv = {parameters['vth'] * 1e3:.4f}",
+        f"trip_offset_mv = {parameters['trip_offset'] * 1e3:.4f}",
+        f"offset_mv = {parameters['offset'] * 1e3:.4f}",
+        f"noise_estimate_uv = {parameters['noise_rms'] * 1e6:.2f}",
+        f"pedestal_max_mv = {np.max(np.abs(parameters['pedestal'])) * 1e3:.4f}",
+        f"droop_max_mv_per_us = {np.max(np.abs(parameters['droop_rate'])) * 1e-3:.5f}",
+        f"tau_max_us = {np.max(parameters['tau']) * 1e6:.4f}",
+    ]
+    return lines
 
 
 if __name__ == "__main__":

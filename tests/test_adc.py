@@ -3,7 +3,7 @@ import pytest
 from sarbench.adc import PAIRS, RTL_VIEW, deck_at, inline, pair_deck, set_params
 from sarbench.convert import figures
 from sarbench.measure import TEST_CODES, MeasurementError
-from sarbench.spice import ROOT, SimulationError
+from sarbench.spice import ROOT, SimulationError, Simulator
 
 
 def test_set_params_changes_one_line():
@@ -61,3 +61,31 @@ def test_conversion_figures_fail_on_a_clipped_end():
     codes["code_251"] = 255
     with pytest.raises(MeasurementError, match="clipped"):
         figures(codes, 0.98)
+
+
+STUB_VIEW = {".include $ROOT/spice/sar_adc.spice": ".include $ROOT/tests/cases/convert_stub.spice"}
+STUB_FIGURES = ["code_4", "code_39", "residue_4", "residue_39", "a"]
+HEADER = "* stub\n.param vdd=1.8\n.param vref=1.2\n"
+
+
+def test_pair_deck_reads_codes_and_last_residues(tmp_path):
+    deck = pair_deck(HEADER, "* no cells", (4, 39), STUB_VIEW, trim=32)
+    figures = Simulator(tmp_path, timeout=120).run(deck, STUB_FIGURES)
+    assert figures["code_4"] == 2
+    assert figures["code_39"] == 37
+    # TOP ramps by 0.01 LSB in the 1 ns that CMPCLK takes to reach half the supply
+    assert figures["residue_4"] == pytest.approx(0.51, abs=0.005)
+    assert figures["residue_39"] == pytest.approx(-0.39, abs=0.005)
+    assert figures["a"] == pytest.approx(0.98, abs=1e-4)
+
+
+def test_pair_deck_without_a_last_decision_fails(tmp_path):
+    stub = (ROOT / "tests/cases/convert_stub.spice").read_text()
+    eighth = "11u 0 11.002u 1.8 11.5u 1.8 11.502u 0 "
+    assert stub.count(eighth) == 1
+    short = tmp_path / "seven_decisions.spice"
+    short.write_text(stub.replace(eighth, ""))
+    view = {".include $ROOT/spice/sar_adc.spice": f".include {short}"}
+    deck = pair_deck(HEADER, "* no cells", (4, 39), view, trim=32)
+    with pytest.raises(SimulationError):
+        Simulator(tmp_path / "run", timeout=120).run(deck, STUB_FIGURES)

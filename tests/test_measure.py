@@ -4,6 +4,7 @@ from sarbench.measure import (
     LSB,
     TEST_CODES,
     MeasurementError,
+    agreement,
     code_centred_inputs,
     code_from_bits,
     dnl_at_carries,
@@ -97,3 +98,54 @@ def test_dnl_missing_level_fails():
     del levels[63]
     with pytest.raises(MeasurementError, match="63"):
         dnl_at_carries(levels)
+
+
+def conversions(codes=TEST_CODES, residues=None):
+    residues = residues or [0.5 if k % 2 else -0.5 for k in TEST_CODES]
+    return dict(zip(TEST_CODES, codes)), dict(zip(TEST_CODES, residues))
+
+
+def test_agreement_of_equal_conversions_is_zero():
+    codes, residues = conversions()
+    largest, differences = agreement(codes, residues, codes, residues)
+    assert largest == 0
+    assert differences == {k: 0.0 for k in TEST_CODES}
+
+
+def test_agreement_takes_model_less_transistors():
+    transistor = conversions([2, 37, 73, 110, 145, 182, 218, 253], [-0.75, 0.84, 0.55, -0.80, 0.85, -0.46, -0.69, 0.93])
+    model = conversions([1, 37, 73, 110, 145, 182, 218, 254], [0.29, 0.84, 0.55, -0.80, 0.85, -0.46, -0.69, -0.12])
+    largest, differences = agreement(*transistor, *model)
+    assert largest == 1
+    assert differences[4] == pytest.approx(1.04)
+    assert differences[251] == pytest.approx(-1.05)
+    assert differences[110] == pytest.approx(0.0)
+    # the other way round every difference changes sign, and the largest code difference stays
+    largest, reversed_differences = agreement(*model, *transistor)
+    assert largest == 1
+    assert reversed_differences[4] == pytest.approx(-1.04)
+    assert reversed_differences[251] == pytest.approx(1.05)
+
+
+def test_agreement_finds_the_largest_code_difference_anywhere():
+    transistor = conversions()
+    for index, step in ((0, 2), (7, -3)):
+        codes = list(TEST_CODES)
+        codes[index] += step
+        assert agreement(*transistor, *conversions(codes))[0] == abs(step)
+
+
+@pytest.mark.parametrize("which", range(4))
+def test_agreement_with_a_missing_input_fails(which):
+    maps = [*conversions(), *conversions()]
+    del maps[which][145]
+    with pytest.raises(MeasurementError, match="145"):
+        agreement(*maps)
+
+
+@pytest.mark.parametrize("which, value", [(0, 37.5), (2, -1), (2, 256), (1, float("nan")), (3, float("inf"))])
+def test_agreement_with_a_garbled_figure_fails(which, value):
+    maps = [*conversions(), *conversions()]
+    maps[which][39] = value
+    with pytest.raises(MeasurementError):
+        agreement(*maps)

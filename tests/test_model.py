@@ -5,8 +5,8 @@ import shutil
 import numpy as np
 import pytest
 
-from sarbench.measure import LSB, TEST_CODES, code_centred_inputs
-from sarbench.model import POINTS, Model, read_codes, write_parameters
+from sarbench.measure import LSB, TEST_CODES, MeasurementError, code_centred_inputs
+from sarbench.model import POINTS, Model, convert_inputs, read_codes, write_parameters
 from sarbench.spectrum import sndr_db
 from sarbench.spice import SimulationError
 
@@ -15,6 +15,7 @@ def ideal():
     levels = np.array(code_centred_inputs())
     return {
         "vref": 1.2,
+        "vth": 0.6,
         "weight": [LSB * 2**k for k in range(8)],
         "offset": 0.0,
         "noise_rms": 0.0,
@@ -35,6 +36,49 @@ def test_ideal_model_reads_each_code_centre(tmp_path):
     rows = read_codes(Model(tmp_path, ideal()).run("codes"), len(TEST_CODES))
     assert list(rows[:, 0]) == list(TEST_CODES)
     assert list(rows[:, 1]) == list(TEST_CODES)
+
+
+# An input at the centre of code k meets its last trial, k with the LSB set, half an LSB below it
+# when k is even and half an LSB above it when k is odd.
+IDEAL_RESIDUES = [0.5 if k % 2 else -0.5 for k in TEST_CODES]
+
+
+def test_ideal_model_residues_are_half_an_lsb(tmp_path):
+    codes, residues = convert_inputs(Model(tmp_path, ideal()), 32)
+    assert codes == {k: k for k in TEST_CODES}
+    assert [residues[k] for k in TEST_CODES] == pytest.approx(IDEAL_RESIDUES, abs=1e-5)
+
+
+def test_residue_is_taken_against_vth(tmp_path):
+    parameters = ideal()
+    parameters["vth"] = 0.6 + 0.2 * LSB
+    codes, residues = convert_inputs(Model(tmp_path, parameters), 32)
+    assert codes == {k: k for k in TEST_CODES}
+    assert [residues[k] for k in TEST_CODES] == pytest.approx([r - 0.2 for r in IDEAL_RESIDUES], abs=1e-5)
+
+
+def test_trim_code_raises_vth_by_its_steps(tmp_path):
+    codes, residues = convert_inputs(Model(tmp_path, ideal()), 34)
+    step = 2 * 0.8e-3 / LSB
+    assert codes == {k: k for k in TEST_CODES}
+    assert [residues[k] for k in TEST_CODES] == pytest.approx([r - step for r in IDEAL_RESIDUES], abs=1e-5)
+
+
+def test_offset_moves_the_codes_and_the_last_trials(tmp_path):
+    parameters = ideal()
+    parameters["offset"] = 0.7 * LSB
+    codes, residues = convert_inputs(Model(tmp_path, parameters), 32)
+    # every input now reads one code lower, so an even k meets its last trial at k - 1
+    assert codes == {k: k - 1 for k in TEST_CODES}
+    assert [residues[k] for k in TEST_CODES] == pytest.approx([0.5 if k % 2 else 1.5 for k in TEST_CODES], abs=1e-5)
+
+
+def test_model_codes_with_a_short_file_fail(tmp_path):
+    model = Model(tmp_path, ideal())
+    path = model.run("codes")
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
+    with pytest.raises(MeasurementError):
+        read_codes(path, len(TEST_CODES), columns=3)
 
 
 def test_offset_of_one_lsb_moves_every_code_down(tmp_path):

@@ -89,6 +89,7 @@ class FakeCorner:
 def test_convert_fails_on_a_trim_out_of_range(monkeypatch, capsys):
     monkeypatch.setattr(sarbench.convert, "Corner", lambda: None)
     monkeypatch.setattr(sarbench.convert, "production_trim", lambda corner, *args: search(lambda trim: True))
+    monkeypatch.setattr(sarbench.convert, "submit_blocks", lambda corner, pool: {})
     assert sarbench.convert.main() == 1
     message = capsys.readouterr().err
     assert "code 63" in message and "beyond the trim's reach" in message
