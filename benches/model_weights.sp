@@ -1,33 +1,37 @@
-Group weights of the DAC with the top-plate parasitics, forced one group at a time in a hold of VREF/2
+Group weights of the DAC with the top-plate parasitics, each switched about VTH, and VTH at mid-scale trim
 .include $ROOT/spice/sar_afe.spice
 
-* The hold is taken at code 128 at 0.5 us. From 1 us the code changes every microsecond, 0 in
-* the even slots and 2^k in slot 2k + 1, so that each group's step is read against code 0 on
-* both sides and the droop between readings cancels.
-.param vin_dc={vref/2}
+* Eight slots of 2.5 us, one per group. Each slot tracks its input for 1 us at code 128 and holds
+* it, the group alone is switched at 1.5 us and back at 2 us, and its step is read against the
+* mean of the levels before and after, so that the droop cancels. The input is half the group's
+* step above VREF/2 (the MSB group's below), so TOP swings about VTH as in the search.
+.param slot=2.5u
 .param edge=5n
-.param slot=1u
-.func on(k) {1u + (2*k + 1)*slot}
+.func level(k) {k == 7 ? vref/2 - 64*vref/256 : vref/2 + pow(2, k - 1)*vref/256}
+.func start(k) {k*slot}
 
 VDD VDD 0 {vdd}
 VREFS VREFS 0 {vref}
 RREF VREFS VREF 1k
-VVIN VINS 0 {vin_dc}
+VVIN VINS 0 pwl(0 {level(0)} {start(1)} {level(0)} {start(1) + edge} {level(1)}
++ {start(2)} {level(1)} {start(2) + edge} {level(2)} {start(3)} {level(2)} {start(3) + edge} {level(3)}
++ {start(4)} {level(3)} {start(4) + edge} {level(4)} {start(5)} {level(4)} {start(5) + edge} {level(5)}
++ {start(6)} {level(5)} {start(6) + edge} {level(6)} {start(7)} {level(6)} {start(7) + edge} {level(7)})
 RVIN VINS VIN 10k
 
-VSAMPLE SAMPLES 0 pwl(0 {vdd} 0.5u {vdd} {0.5u + edge} 0)
+VSAMPLE SAMPLES 0 pulse({vdd} 0 1u {edge} {edge} {slot - 1u - edge} {slot})
 RSAMPLE SAMPLES SAMPLE 2k
 RCMPCLK 0 CMPCLK 2k
 
-* bottom plates behind the 2 kOhm of a dfrtp_1, code 128 until 1 us, then one group at a time
-VBP8 BPS8 0 pwl(0 {vdd} 1u {vdd} {1u + edge} 0 {on(7)} 0 {on(7) + edge} {vdd} {on(7) + slot} {vdd} {on(7) + slot + edge} 0)
-VBP7 BPS7 0 pulse(0 {vdd} {on(6)} {edge} {edge} {slot - edge} 100u)
-VBP6 BPS6 0 pulse(0 {vdd} {on(5)} {edge} {edge} {slot - edge} 100u)
-VBP5 BPS5 0 pulse(0 {vdd} {on(4)} {edge} {edge} {slot - edge} 100u)
-VBP4 BPS4 0 pulse(0 {vdd} {on(3)} {edge} {edge} {slot - edge} 100u)
-VBP3 BPS3 0 pulse(0 {vdd} {on(2)} {edge} {edge} {slot - edge} 100u)
-VBP2 BPS2 0 pulse(0 {vdd} {on(1)} {edge} {edge} {slot - edge} 100u)
-VBP1 BPS1 0 pulse(0 {vdd} {on(0)} {edge} {edge} {slot - edge} 100u)
+* bottom plates behind the 2 kOhm of a dfrtp_1, code 128 but for the group of the slot
+VBP8 BPS8 0 pwl(0 {vdd} {start(7) + 1.5u} {vdd} {start(7) + 1.5u + edge} 0 {start(7) + 2u} 0 {start(7) + 2u + edge} {vdd})
+VBP7 BPS7 0 pulse(0 {vdd} {start(6) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP6 BPS6 0 pulse(0 {vdd} {start(5) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP5 BPS5 0 pulse(0 {vdd} {start(4) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP4 BPS4 0 pulse(0 {vdd} {start(3) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP3 BPS3 0 pulse(0 {vdd} {start(2) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP2 BPS2 0 pulse(0 {vdd} {start(1) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP1 BPS1 0 pulse(0 {vdd} {start(0) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
 RBP8 BPS8 BP_N8 2k
 RBP7 BPS7 BP_N7 2k
 RBP6 BPS6 BP_N6 2k
@@ -47,37 +51,50 @@ RTRIM2 0 TRIM2 1k
 RTRIM1 0 TRIM1 1k
 RTRIM0 0 TRIM0 1k
 
-XAFE VIN VREF SAMPLE CMPCLK BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DEC VDD 0 sar_afe
+* The analog top's blocks, with the preamp's input kept on VTH. In a conversion the input joins
+* TOP at VTH and the search ends at VTH, so its gate charge is the same at both ends and takes no
+* part in the code. Joined here, it would add about 10 fF to every weight.
+VTRACK TRACKS 0 {vdd}
+RTRACK TRACKS TRACK 1k
+Xcore VIN TOP SAMPLE BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0 VREF VDD 0 sar_core
+Xthreshold VREF VTH TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD 0 sar_threshold
+Xbias VBP VDD 0 sar_bias
+Xcomparator TOP VTH TRACK CMPCLK VBP DEC VDD 0 sar_comparator
 CDEC DEC 0 15f
+
+* wire loads of the analog top
+CWIRE_TOP TOP 0 2f ; estimated wire load, core to preamp
+CWIRE_VTH VTH 0 5f ; estimated wire load, threshold to preamp
+CWIRE_VBP VBP 0 5f ; estimated wire load, bias to preamp tail
 
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(xafe.top) v(xafe.vth) v(SAMPLE) v(VDD)
-tran 5n 18.2u
+save v(top) v(vth) v(SAMPLE) v(VDD)
+tran 5n 20u
 
 meas tran supply find v(VDD) at=0.2u
-meas tran sample_held find v(SAMPLE) at=0.9u
-if sample_held > supply/2
-  echo "error: the input was not held"
-  quit 1
-end
-
-* each group's step against the mean of code 0 before and after it
 foreach k 0 1 2 3 4 5 6 7
-  let t_before = 1.9u + 2*$k*1u
-  let t_on = t_before + 1u
-  let t_after = t_on + 1u
-  meas tran top_before find v(xafe.top) at=$&t_before
-  meas tran top_on find v(xafe.top) at=$&t_on
-  meas tran top_after find v(xafe.top) at=$&t_after
-  let weight = (top_before + top_after)/2 - top_on
+  let t_before = $k*2.5u + 1.45u
+  let t_switched = t_before + 0.5u
+  let t_after = t_switched + 0.5u
+  meas tran sample_held find v(SAMPLE) at=$&t_before
+  if sample_held > supply/2
+    echo "error: the input of group $k was not held"
+    quit 1
+  end
+  meas tran top_before find v(top) at=$&t_before
+  meas tran top_switched find v(top) at=$&t_switched
+  meas tran top_after find v(top) at=$&t_after
+  let weight = (top_before + top_after)/2 - top_switched
+  if $k = 7
+    let weight = -weight
+  end
   echo "weight_$k = $&weight"
 end
 
-* VTH at mid-scale trim, in the hold at code 128
-meas tran vth_held find v(xafe.vth) at=0.9u
+* VTH at mid-scale trim, in the first hold
+meas tran vth_held find v(vth) at=1.45u
 echo "vth = $&vth_held"
 .endc
 .end
