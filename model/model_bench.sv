@@ -92,8 +92,10 @@ module model_bench;
         #(2 * PERIOD);
 
         // The eight code-centred inputs of the conversion rows, each with the residue of its
-        // last decision in LSB
+        // last decision in LSB. The noise is off, because these codes are compared with
+        // transistor conversions, whose ngspice transients carry no device noise.
         if (mode == "codes") begin
+            afe.noise_rms = 0.0;
             if ($value$plusargs("trim=%d", trim)) begin
                 if (trim < 0 || trim > 63) begin
                     $display("model bench: trim code %0d is outside 0 to 63", trim);

@@ -125,6 +125,22 @@ def write_parameters(path, parameters):
     path.write_text("\n".join(lines) + "\n")
 
 
+def parameter_lines(parameters):
+    """Figures of the model's parameters, as both benches print them."""
+    lines = [f"weight_sum_lsb = {sum(parameters['weight']) / LSB:.4f}"]
+    lines += [f"weight_{k}_lsb = {value / LSB:.5f}" for k, value in enumerate(parameters["weight"])]
+    lines += [
+        f"vth_mv = {parameters['vth'] * 1e3:.4f}",
+        f"trip_offset_mv = {parameters['trip_offset'] * 1e3:.4f}",
+        f"offset_mv = {parameters['offset'] * 1e3:.4f}",
+        f"noise_estimate_uv = {parameters['noise_rms'] * 1e6:.2f}",
+        f"pedestal_max_mv = {np.max(np.abs(parameters['pedestal'])) * 1e3:.4f}",
+        f"droop_max_mv_per_us = {np.max(np.abs(parameters['droop_rate'])) * 1e-3:.5f}",
+        f"tau_max_us = {np.max(parameters['tau']) * 1e6:.4f}",
+    ]
+    return lines
+
+
 class Model:
     """The model bench compiled once, run in one mode at a time."""
 
@@ -205,22 +221,6 @@ def main():
     print(f"inl_max_lsb = {linearity.max_inl_lsb:.4f}")
     print(f"missing_codes = {len(linearity.missing_codes)}")
     return 0
-
-
-def parameter_lines(parameters):
-    """Figures of the model's parameters, as both benches print them."""
-    lines = [f"weight_sum_lsb = {sum(parameters['weight']) / LSB:.4f}"]
-    lines += [f"weight_{k}_lsb = {value / LSB:.5f}" for k, value in enumerate(parameters["weight"])]
-    lines += [
-        f"vth_mv = {parameters['vth'] * 1e3:.4f}",
-        f"trip_offset_mv = {parameters['trip_offset'] * 1e3:.4f}",
-        f"offset_mv = {parameters['offset'] * 1e3:.4f}",
-        f"noise_estimate_uv = {parameters['noise_rms'] * 1e6:.2f}",
-        f"pedestal_max_mv = {np.max(np.abs(parameters['pedestal'])) * 1e3:.4f}",
-        f"droop_max_mv_per_us = {np.max(np.abs(parameters['droop_rate'])) * 1e-3:.5f}",
-        f"tau_max_us = {np.max(parameters['tau']) * 1e6:.4f}",
-    ]
-    return lines
 
 
 if __name__ == "__main__":

@@ -130,3 +130,16 @@ def test_parameter_file_round_trip(tmp_path):
     names = [line.split()[0] for line in path.read_text().splitlines()]
     assert names.count("weight") == 8
     assert names.count("tau") == names.count("level") == 8
+
+
+def test_codes_are_converted_with_the_noise_off(tmp_path):
+    # The same noise on the whole record of the tone drops it well below an ideal 8-bit converter
+    parameters = ideal()
+    parameters["noise_rms"] = LSB
+    model = Model(tmp_path, parameters)
+    codes, residues = convert_inputs(model, 32)
+    assert codes == {k: k for k in TEST_CODES}
+    assert [residues[k] for k in TEST_CODES] == pytest.approx(IDEAL_RESIDUES, abs=1e-5)
+    amplitude = LSB * 128 * 10 ** (-1 / 20)
+    path = model.run("sine", f"points={POINTS}", "cycles=409", f"amplitude={amplitude:.9e}")
+    assert sndr_db(read_codes(path, POINTS)[:, 0].astype(int), 409) < 45.0
