@@ -216,29 +216,55 @@ top-plate parasitics:
 
     V(TOP) = V_held + pedestal(V_held) - droop(V_held) t - sum_k w_k (b_k - b_k at the hold)
 
-The comparator decides at every rising CMPCLK whether V(TOP) is above VREF/2 + (TRIM - 32) 0.8 mV
-plus its offset and a seeded normal draw of its noise.
+At every rising CMPCLK the model takes the residue V(TOP) - V(VTH), with V(VTH) = VTH_32 + (TRIM -
+32) 0.8 mV, and decides 1 when the residue is above the comparator's offset plus a seeded normal
+draw of its noise.
 
-The command bench `model` (`sarbench/model.py`) makes every parameter at the corner that signoff
-hands it, from the kit's devices and the drawn core's extraction: the group weights from a test-mode
-hold that switches one group at a time (`benches/model_weights.sp`), the tracking time constant at
-the eight inputs (`benches/model_tau.sp`), pedestal and droop from the hold bench, the offset of
-the whole decision path at mid-scale trim from a bisection on single test-mode decisions, and the
-comparator noise from `.noise` (`benches/comparator_noise.sp`), which is an estimate. It then
-converts the eight inputs of the conversion rows on transistors, with the logic as RTL, and with
-the model, and prints the largest difference as `agreement_lsb`. The model converts a 998.5 Hz
-tone (409 cycles in 4096 points, coherent at 10 kS/s) at -1 dBFS with a fixed seed for the SNDR,
-and finds all 255 transitions by bisection with its noise off. The record goes to
-`transitions.csv` in the run's folder, and the DNL, INL and missing codes are printed. The block
-simulations and the four pairs of transistor conversions share five ngspice threads, at a lower
-priority than the benches beside them, and a run took 94 s at tt on an idle machine.
+The preamp's input is left out of the model. It joins TOP at VTH after the hold, and every search
+ends with TOP at VTH, so its gate holds the same charge at both ends of a conversion and takes no
+part in the code. The weights and the pedestal are therefore measured with the input kept on VTH,
+and the weights with TOP swinging about VTH, where the search decides (design note "Model one
+code apart from the transistors at two inputs").
+
+The residue of a conversion is V(TOP) - V(VTH) at its last decision, the eighth rising CMPCLK
+after the hold, in LSB of 4.6875 mV. The conversion deck reads the nets TOP and VTH of sar_afe
+where CMPCLK crosses VDD/2, and the model reads its own V(TOP) and V(VTH) at the same edge. The
+last trial is the final code with its LSB set, so an ideal converter reads -0.5 LSB for an input
+centred on an even code and +0.5 LSB for one centred on an odd code. The residue shows a
+disagreement between the model and the transistors long before it moves a code.
+
+Every parameter is made at the corner that signoff hands the bench, from the kit's devices and
+the drawn core's extraction, by these block simulations:
+
+| parameter | block simulation |
+|---|---|
+| group weights w_k, and VTH_32 | one hold per group at code 128, the group switched alone with TOP half its step either side of VTH (`benches/model_weights.sp`) |
+| tracking time constant at the eight inputs | a 10 mV step while tracking (`benches/model_tau.sp`) |
+| pedestal and droop at the eight inputs | the hold bench (`benches/hold.sp`) |
+| comparator offset at TRIM = 32 | trip input of the whole decision path by bisection on single test-mode decisions, less the pedestal, droop and VTH_32 |
+| comparator noise | `.noise` of the comparator (`benches/comparator_noise.sp`), an estimate |
+
+The command bench `model` (`sarbench/model.py`) runs these simulations in four ngspice threads,
+at a lower priority than the benches beside it. The model then converts a 998.5 Hz tone (409
+cycles in 4096 points, coherent at 10 kS/s) at -1 dBFS with a fixed seed for the SNDR, and finds
+all 255 transitions by bisection with its noise off. The record goes to `transitions.csv` in the
+run's folder, and the DNL, INL and missing codes are printed.
+
+The conversion bench `convert` (`sarbench/convert.py`) runs the same block simulations, through
+the same functions, side by side with its trim and its four pairs of transistor conversions, in
+four ngspice threads in all. The model then converts the same eight inputs at the trim code that
+the bench found, with its noise off, because ngspice transients carry no device noise. The bench
+prints each input's model code, its residue from the transistors and from the model, and their
+difference, then `agreement_lsb` (the largest code difference) and
+`max_residue_difference_lsb`.
 
 ```
+signoff sim signoff/sar_adc.toml convert --corner tt
 signoff sim signoff/sar_adc.toml model --corner tt
 make datasheet-plots
 ```
 
-The second command draws the datasheet's plots from the model records of the last `signoff run`.
+The last command draws the datasheet's plots from the model records of the last `signoff run`.
 
 ## Logic layout
 
