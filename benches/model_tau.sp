@@ -28,7 +28,7 @@ save v(xafe.top)
 foreach k 4 39 74 110 145 181 216 251
   alterparam code = $k
   reset
-  tran 2n 4u
+  tran 2n 1.2u
   let target = ($k + 0.5)*1.2/256 + 0.632*10m
   meas tran crossing when v(xafe.top)=$&target rise=1
   let tau = crossing - 0.2u
