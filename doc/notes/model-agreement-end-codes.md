@@ -123,15 +123,20 @@ the tt netlists of the conversion bench, run with ngspice outside signoff from s
 are not kept in the project.
 
 ## CPU time
-CPU time (user and system) of `signoff sim signoff/sar_adc.toml BENCH --corner tt` on this
-machine, shared with other runs at a load average of 3 to 12:
+CPU time (user and system) of `signoff sim signoff/sar_adc.toml BENCH --corner tt`, run one at a
+time on this machine at a load average of 1 to 4 from other work:
 
-| bench | before (conversions in the model bench) | after |
+| bench | before (transistor conversions in the model bench) | after |
 |---|---|---|
-| convert | 761 s | 1206 s |
-| model | 1177 s | 480 s |
-| both | 1938 s | 1686 s |
+| convert | 395 s | 799 s |
+| model | 867 s | 216 s |
+| both | 1262 s | 1015 s |
 
-The runs after the fix met a higher load, which raises the CPU time of the same work. At ss_cold
-and ff_hot convert took 1296 and 1274 s and the model 400 and 406 s. The model fault reruns only
-the model bench at every corner, so it no longer converts on transistors.
+The block simulations took 248 s of CPU one after the other at tt, run by a script through the
+model bench's own functions outside signoff (hold 106 s, tracking time constant 70 s before its
+transients were cut to 1.2 us and 45 s after, offset 39 s, weights 28 s, noise 5 s). The rest of
+the rise in convert is most likely the cost of running its four pairs side by side instead of one
+after the other, which the design note "convert_tt ran out of time in CI, and CI took over 30
+minutes" measured for another deck. The model fault reruns only the model bench at every corner, so
+it no longer converts on transistors. With the tt figures at all three corners, a sign-off with
+the fault takes about 45 CPU-minutes less than before.
