@@ -38,11 +38,11 @@ SEED = 20261225
 # the hold bench reads TOP 0.9 us after the hold and again 7.8 us after it
 PEDESTAL_READ = 0.9e-6
 ERROR_READ = 7.8e-6
-# the weights deck reads TOP with a group switched 0.95 us after each hold, in slots 0 to 9
+# the weights deck reads TOP with a group switched 0.95 us after each hold, in slots 0 to 10
 WEIGHT_READ = 0.95e-6
-WEIGHT_SLOTS = 10
-# group whose weight the weights deck also takes against the held input, in slot 1
-CALIBRATION_GROUP = 3
+WEIGHT_SLOTS = 11
+# group whose weight the weights deck also takes against the held input, in slots 1 and 2
+CALIBRATION_GROUP = 1
 # the test-mode decision of the offset search comes 0.5 us after its hold
 DECISION_AFTER_HOLD = 0.5e-6
 # the trip at mid-scale trim is searched within 2.56 mV of VREF/2, and again within 10 mV
@@ -87,14 +87,15 @@ def submit_blocks(corner, pool):
 def group_weights(figures, levels, pedestal, droop_rate):
     """Group weights from the slots of the weights deck, with the preamp's gate taken out.
 
-    Slots 2 to 9 switch one group each about VTH, with the preamp's input joined to TOP. Slot 1
-    switches the calibration group from a held input back to about VTH, and slot 0 holds VREF/2
-    as its reference, so the held input that the group takes back to VTH is its weight without
-    the gate's charge. Returns the eight weights and the factor that took the gate out.
+    Slots 3 to 10 switch one group each about VTH, with the preamp's input joined to TOP. Slots
+    1 and 2 switch the calibration group from a held input above and below back to about VTH,
+    and slot 0 holds VREF/2 as their reference, so the held input that the group takes back to
+    VTH is its weight without the gate's charge. Taken from both sides, it is the weight about
+    VTH, as the others are. Returns the eight weights and the factor that took the gate out.
     """
     try:
         def about_vth(k):
-            slot = k + 2
+            slot = k + 3
             step = (figures[f"before_{slot}"] + figures[f"after_{slot}"]) / 2 - figures[f"switched_{slot}"]
             # the MSB group is on at code 128, so it is switched off
             return -step if k == 7 else step
@@ -106,7 +107,8 @@ def group_weights(figures, levels, pedestal, droop_rate):
             return held - figures[f"switched_{slot}"]
 
         joined = [about_vth(k) for k in range(8)]
-        factor = (returned(1) - returned(0)) / joined[CALIBRATION_GROUP]
+        calibration = ((returned(1) - returned(0)) + (returned(0) - returned(2))) / 2
+        factor = calibration / joined[CALIBRATION_GROUP]
     except KeyError as missing:
         raise MeasurementError(f"the weights deck gave no {missing}") from None
     if min(joined) <= 0 or not 0.9 < factor < 1.1:

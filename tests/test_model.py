@@ -160,10 +160,12 @@ def weight_slots(weights=WEIGHTS, gate=GATE):
         return level + np.interp(level, LEVELS, PEDESTAL) - np.interp(level, LEVELS, DROOP) * after + JOIN
 
     figures = {"input_0": 0.6, "switched_0": held(0.6, WEIGHT_READ)}
-    level = 0.6 + 8 * 0.98 * LSB
-    figures.update({"input_1": level, "switched_1": held(level, WEIGHT_READ) - weights[3]})
+    level = 0.6 + 2 * 0.98 * LSB
+    figures.update({"input_1": level, "switched_1": held(level, WEIGHT_READ) - weights[1]})
+    level = 0.6 - 2 * 0.98 * LSB
+    figures.update({"input_2": level, "switched_2": held(level, WEIGHT_READ) + weights[1]})
     for k, weight in enumerate(weights):
-        slot = k + 2
+        slot = k + 3
         level = 0.6 - weight / 2 if k == 7 else 0.6 + weight / 2
         before = held(level, WEIGHT_READ - 0.5e-6)
         move = weight / gate
@@ -197,9 +199,20 @@ def test_group_weights_with_a_missing_reading_fail():
         group_weights(figures, LEVELS, PEDESTAL, DROOP)
 
 
-@pytest.mark.parametrize("slot", [2, 9])
+@pytest.mark.parametrize("slot", [3, 10])
 def test_group_weights_with_a_step_of_the_wrong_sign_fail(slot):
     figures = weight_slots()
     figures[f"switched_{slot}"] = 2 * figures[f"before_{slot}"] - figures[f"switched_{slot}"]
     with pytest.raises(MeasurementError):
         group_weights(figures, LEVELS, PEDESTAL, DROOP)
+
+
+def test_group_weights_take_the_calibration_from_both_sides():
+    # a top-plate capacitance that rises through VTH makes the step from above larger than the
+    # one from below by as much as it makes it smaller
+    figures = weight_slots()
+    figures["switched_1"] -= 0.01 * WEIGHTS[1]
+    figures["switched_2"] -= 0.01 * WEIGHTS[1]
+    weights, factor = group_weights(figures, LEVELS, PEDESTAL, DROOP)
+    assert weights == pytest.approx(WEIGHTS, rel=1e-9)
+    assert factor == pytest.approx(GATE, rel=1e-9)

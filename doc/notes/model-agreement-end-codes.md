@@ -47,24 +47,43 @@ sum of the weights over 255 LSB:
 |---|---|---|
 | joined | 0.6 to 0.9 V, small groups near 0.9 V (old deck) | 0.97869 |
 | on VTH | 0.6 to 0.9 V | 0.98124 |
-| on VTH | about VTH (new deck) | 0.98180 |
+| on VTH | about VTH | 0.98180 |
 | joined | about VTH | 0.97933 |
+| joined, with the gate's share scaled out (new deck) | about VTH | 0.98161 |
 
 A hold of each input with the plates stepped as the transistors converted it gave the residues
 of the conversions within 0.03 LSB with the input joined as in a conversion, and within 0.04 LSB
 with the input kept on VTH. The model's equation with the old weights and the hold bench's
-pedestal missed them by -0.46 LSB at code 4 and +0.33 LSB at code 251. With the new weights it
-missed them by at most 0.08 LSB.
+pedestal missed them by -0.46 LSB at code 4 and +0.33 LSB at code 251. With the weights of the
+new deck it missed them by at most 0.11 LSB.
 
 ## Fix
-`benches/model_weights.sp` now keeps the preamp's input on VTH, as the hold bench does, and
-switches each group about VTH. The deck has one slot per group at code 128, whose input sits half
-the group's step above VREF/2 (the MSB group's below), so that switching the group alone takes
-TOP from one side of VTH to the other. The deck also reads VTH at TRIM = 32, and the model takes
-its residue and its threshold from that VTH, with the comparator's offset referred to it.
+The weights deck (`benches/model_weights.sp`) now switches each group about VTH, in a slot of its
+own at code 128 whose input sits half the group's step above VREF/2 (the MSB group's below). It
+still runs the analog top with the preamp's input joined, so that the analog top's wiring of the
+bottom plates stays in the model. The gate's share is then taken out of all eight weights by one
+factor, the ratio of group 3's step from a held input back to VTH to its step about VTH. The gate
+joins at VTH and is back at VTH at the end of the first step, so its charge drops out of it as it
+drops out of a conversion. A reference slot at VREF/2 takes the constant charge that the join
+leaves on TOP out of the ratio. The factor is 1.0024 at tt. The deck also reads VTH at
+TRIM = 32, and the model takes its residue and its threshold from that VTH, with the comparator's
+offset referred to it.
+
+Weights taken from a held input back to VTH for every group would also leave the gate out, but
+they carry the top plate's bow into the large groups. The MSB group's weight then holds the bow
+from 0.3 V to VTH, while the transition at code 128 sits at VTH, where no bow acts, and the
+model's record lost the array's DNL of -0.105 LSB at code 128 (0.0005 LSB with such weights, an
+Icarus run of the model on the tt parameters).
 
 The model converts the eight inputs of the agreement with its noise off, because transistor
 transients in ngspice carry no device noise. The tone and its SNDR keep the noise.
+
+A first version of the fix took the weights from the blocks of the analog top placed in the deck
+one by one, with the preamp's input held on VTH, as the hold bench places them. The model then
+no longer depended on the analog top's own wiring of the plates, which the planted fault that
+swaps BP_N6 and BP_N5 on the core's instance changes, and none of its parameters would have
+carried that fault into the SNDR. Through the analog top, the model bench with that fault reads
+an SNDR of 21.3 dB at tt.
 
 ## How it was shown
 `signoff sim signoff/sar_adc.toml convert --corner CORNER` at tt, ss_cold and ff_hot, before and
