@@ -1,54 +1,37 @@
-Group weights of the DAC with the top-plate parasitics, switched about VTH, and VTH at mid-scale trim
+Group weights of the DAC with the top-plate parasitics, each switched about VTH, and VTH at mid-scale trim
 .include $ROOT/spice/sar_afe.spice
 
-* Eleven slots of 2.5 us. Each tracks its input for 1 us at code 128 and holds it, TOP is read at
-* 1.45, 1.95 and 2.45 us, and one group alone is switched from 1.5 to 2 us.
-*   slot 0     VREF/2, nothing switched
-*   slot 1     VREF/2 plus about the step of group 1, which is switched on and takes TOP to VTH
-*   slot 2     VREF/2 less about the step of group 1, which is on while tracking and is switched
-*              off, taking TOP to VTH
-*   slot k + 3 VREF/2 plus half the step of group k (the MSB group's below), so that TOP swings
-*              about VTH as in the search
-* The preamp's input is joined to TOP during every hold. Its gate adds to every step about VTH,
-* but takes no part in a conversion, because it joins at VTH and every search ends at VTH. Slots
-* 0 to 2 give group 1's weight as the held input that it takes back to VTH from either side,
-* where the gate's charge drops out, and its ratio to group 1's step about VTH takes the gate out
-* of all the weights.
+* Eight slots of 2.5 us, one per group. Each slot tracks its input for 1 us at code 128 and holds
+* it, the group alone is switched at 1.5 us and back at 2 us, and its step is read against the
+* mean of the levels before and after, so that the droop cancels. The input is half the group's
+* step above VREF/2 (the MSB group's below), so TOP swings about VTH as in the search.
 .param slot=2.5u
 .param edge=5n
-.param lsb={vref/256}
-.func level(s) {s == 0 ? vref/2 : s == 1 ? vref/2 + 0.98*2*lsb : s == 2 ? vref/2 - 0.98*2*lsb
-+ : s == 10 ? vref/2 - 64*lsb : vref/2 + pow(2, s - 4)*lsb}
-.func on(s) {s*slot + 1.5u}
-.func off(s) {s*slot + 2u}
+.func level(k) {k == 7 ? vref/2 - 64*vref/256 : vref/2 + pow(2, k - 1)*vref/256}
+.func start(k) {k*slot}
 
 VDD VDD 0 {vdd}
 VREFS VREFS 0 {vref}
 RREF VREFS VREF 1k
-VVIN VINS 0 pwl(0 {level(0)} {slot} {level(0)} {slot + edge} {level(1)}
-+ {2*slot} {level(1)} {2*slot + edge} {level(2)} {3*slot} {level(2)} {3*slot + edge} {level(3)}
-+ {4*slot} {level(3)} {4*slot + edge} {level(4)} {5*slot} {level(4)} {5*slot + edge} {level(5)}
-+ {6*slot} {level(5)} {6*slot + edge} {level(6)} {7*slot} {level(6)} {7*slot + edge} {level(7)}
-+ {8*slot} {level(7)} {8*slot + edge} {level(8)} {9*slot} {level(8)} {9*slot + edge} {level(9)}
-+ {10*slot} {level(9)} {10*slot + edge} {level(10)})
+VVIN VINS 0 pwl(0 {level(0)} {start(1)} {level(0)} {start(1) + edge} {level(1)}
++ {start(2)} {level(1)} {start(2) + edge} {level(2)} {start(3)} {level(2)} {start(3) + edge} {level(3)}
++ {start(4)} {level(3)} {start(4) + edge} {level(4)} {start(5)} {level(4)} {start(5) + edge} {level(5)}
++ {start(6)} {level(5)} {start(6) + edge} {level(6)} {start(7)} {level(6)} {start(7) + edge} {level(7)})
 RVIN VINS VIN 10k
 
-* SAMPLE and its edges as in the hold bench, whose pedestal the model takes
 VSAMPLE SAMPLES 0 pulse({vdd} 0 1u {edge} {edge} {slot - 1u - edge} {slot})
-RSAMPLE SAMPLES SAMPLE 1k
+RSAMPLE SAMPLES SAMPLE 2k
 RCMPCLK 0 CMPCLK 2k
 
 * bottom plates behind the 2 kOhm of a dfrtp_1, code 128 but for the group of the slot
-VBP8 BPS8 0 pwl(0 {vdd} {on(10)} {vdd} {on(10) + edge} 0 {off(10)} 0 {off(10) + edge} {vdd})
-VBP7 BPS7 0 pwl(0 0 {on(9)} 0 {on(9) + edge} {vdd} {off(9)} {vdd} {off(9) + edge} 0)
-VBP6 BPS6 0 pwl(0 0 {on(8)} 0 {on(8) + edge} {vdd} {off(8)} {vdd} {off(8) + edge} 0)
-VBP5 BPS5 0 pwl(0 0 {on(7)} 0 {on(7) + edge} {vdd} {off(7)} {vdd} {off(7) + edge} 0)
-VBP4 BPS4 0 pwl(0 0 {on(6)} 0 {on(6) + edge} {vdd} {off(6)} {vdd} {off(6) + edge} 0)
-VBP3 BPS3 0 pwl(0 0 {on(5)} 0 {on(5) + edge} {vdd} {off(5)} {vdd} {off(5) + edge} 0)
-VBP2 BPS2 0 pwl(0 0 {on(1)} 0 {on(1) + edge} {vdd} {off(1)} {vdd} {off(1) + edge} 0
-+ {2*slot} 0 {2*slot + edge} {vdd} {on(2)} {vdd} {on(2) + edge} 0
-+ {on(4)} 0 {on(4) + edge} {vdd} {off(4)} {vdd} {off(4) + edge} 0)
-VBP1 BPS1 0 pwl(0 0 {on(3)} 0 {on(3) + edge} {vdd} {off(3)} {vdd} {off(3) + edge} 0)
+VBP8 BPS8 0 pwl(0 {vdd} {start(7) + 1.5u} {vdd} {start(7) + 1.5u + edge} 0 {start(7) + 2u} 0 {start(7) + 2u + edge} {vdd})
+VBP7 BPS7 0 pulse(0 {vdd} {start(6) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP6 BPS6 0 pulse(0 {vdd} {start(5) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP5 BPS5 0 pulse(0 {vdd} {start(4) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP4 BPS4 0 pulse(0 {vdd} {start(3) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP3 BPS3 0 pulse(0 {vdd} {start(2) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP2 BPS2 0 pulse(0 {vdd} {start(1) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
+VBP1 BPS1 0 pulse(0 {vdd} {start(0) + 1.5u} {edge} {edge} {0.5u - edge} 100u)
 RBP8 BPS8 BP_N8 2k
 RBP7 BPS7 BP_N7 2k
 RBP6 BPS6 BP_N6 2k
@@ -68,38 +51,45 @@ RTRIM2 0 TRIM2 1k
 RTRIM1 0 TRIM1 1k
 RTRIM0 0 TRIM0 1k
 
+* The analog top with the preamp's input kept on VTH. In a conversion the input joins TOP at VTH
+* and the search ends at VTH, so its gate charge is the same at both ends and takes no part in
+* the code. Joined here, it would add about 10 fF to every weight. sar_afe_tracking is sar_afe
+* with its comparator's SAMPLE on the extra pin TRACK, typed out from sar_afe by the model bench
+* in place of the include above, so that the weights follow the analog top's own wiring.
+VTRACK TRACKS 0 {vdd}
+RTRACK TRACKS TRACK 1k
 XAFE VIN VREF SAMPLE CMPCLK BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N0
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DEC VDD 0 sar_afe
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DEC VDD 0 TRACK sar_afe_tracking
 CDEC DEC 0 15f
 
 .option reltol=1e-4
 .control
 set num_threads=1
-save v(xafe.top) v(xafe.vth) v(VINS) v(SAMPLE) v(VDD)
-tran 5n 27.5u
+save v(xafe.top) v(xafe.vth) v(SAMPLE) v(VDD)
+tran 5n 20u
 
 meas tran supply find v(VDD) at=0.2u
-foreach s 0 1 2 3 4 5 6 7 8 9 10
-  let t_before = $s*2.5u + 1.45u
+foreach k 0 1 2 3 4 5 6 7
+  let t_before = $k*2.5u + 1.45u
   let t_switched = t_before + 0.5u
   let t_after = t_switched + 0.5u
-  meas tran sample_held find v(SAMPLE) at=$&t_after
+  meas tran sample_held find v(SAMPLE) at=$&t_before
   if sample_held > supply/2
-    echo "error: the input of slot $s was not held"
+    echo "error: the input of group $k was not held"
     quit 1
   end
-  meas tran held_input find v(VINS) at=$&t_switched
   meas tran top_before find v(xafe.top) at=$&t_before
   meas tran top_switched find v(xafe.top) at=$&t_switched
   meas tran top_after find v(xafe.top) at=$&t_after
-  echo "input_$s = $&held_input"
-  echo "before_$s = $&top_before"
-  echo "switched_$s = $&top_switched"
-  echo "after_$s = $&top_after"
+  let weight = (top_before + top_after)/2 - top_switched
+  if $k = 7
+    let weight = -weight
+  end
+  echo "weight_$k = $&weight"
 end
 
-* VTH at mid-scale trim, in the reference slot
-meas tran vth_read find v(xafe.vth) at=1.95u
-echo "vth = $&vth_read"
+* VTH at mid-scale trim, in the first hold
+meas tran vth_held find v(xafe.vth) at=1.45u
+echo "vth = $&vth_held"
 .endc
 .end

@@ -8,6 +8,7 @@ own transistor conversions.
 """
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -38,11 +39,6 @@ SEED = 20261225
 # the hold bench reads TOP 0.9 us after the hold and again 7.8 us after it
 PEDESTAL_READ = 0.9e-6
 ERROR_READ = 7.8e-6
-# the weights deck reads TOP with a group switched 0.95 us after each hold, in slots 0 to 10
-WEIGHT_READ = 0.95e-6
-WEIGHT_SLOTS = 11
-# group whose weight the weights deck also takes against the held input, in slots 1 and 2
-CALIBRATION_GROUP = 1
 # the test-mode decision of the offset search comes 0.5 us after its hold
 DECISION_AFTER_HOLD = 0.5e-6
 # the trip at mid-scale trim is searched within 2.56 mV of VREF/2, and again within 10 mV
@@ -54,6 +50,25 @@ WORKERS = 4
 NICENESS = 10
 
 
+AFE_INCLUDE = ".include $ROOT/spice/sar_afe.spice"
+
+
+def tracking_afe(text):
+    """sar_afe as sar_afe_tracking, whose comparator takes its SAMPLE from the extra pin TRACK.
+
+    The weights deck holds the input with the preamp's input still on VTH, and this keeps the
+    analog top's own wiring of everything else.
+    """
+    ports = re.search(r"(?m)^\.subckt\s+sar_afe\s+([^\n]*(?:\n\+[^\n]*)*)", text)
+    comparator = re.compile(r"(?m)^(Xcomparator\s+TOP\s+VTH\s+)SAMPLE(\s)")
+    ends = re.compile(r"(?m)^\.ends\s+sar_afe\s*$")
+    if ports is None or len(comparator.findall(text)) != 1 or len(ends.findall(text)) != 1:
+        raise SimulationError("sar_afe has no single subcircuit with one comparator on SAMPLE")
+    text = text[:ports.start()] + f".subckt sar_afe_tracking {ports.group(1)} TRACK" + text[ports.end():]
+    text = comparator.sub(r"\1TRACK\2", text)
+    return ends.sub(".ends sar_afe_tracking", text)
+
+
 def submit_blocks(corner, pool):
     """The block simulations, queued on pool, one ngspice thread each in a folder of its own."""
     header, cells = corner.header, corner.netlist
@@ -62,14 +77,16 @@ def submit_blocks(corner, pool):
     decks = {
         "hold": ("hold.sp", [f"{name}_mv_{k}" for name in ("pedestal", "error") for k in TEST_CODES]),
         "tau": ("model_tau.sp", [f"tau_{k}" for k in TEST_CODES]),
-        "weights": ("model_weights.sp", [f"{name}_{slot}" for slot in range(WEIGHT_SLOTS)
-                                         for name in ("input", "before", "switched", "after")] + ["vth"]),
+        "weights": ("model_weights.sp", [f"weight_{k}" for k in range(8)] + ["vth"]),
         "noise": ("comparator_noise.sp", ["total_uv"]),
     }
 
+    views = {"weights": {AFE_INCLUDE: tracking_afe((ROOT / "spice" / "sar_afe.spice").read_text())}}
+
     def simulate(name):
         deck, names = decks[name]
-        return Simulator(corner.folder / "blocks" / name).run(deck_at(deck, header, cells), names)
+        text = deck_at(deck, header, cells, views=views.get(name))
+        return Simulator(corner.folder / "blocks" / name).run(text, names)
 
     # The trip input of the whole decision path at mid-scale trim
     def offset():
@@ -82,38 +99,6 @@ def submit_blocks(corner, pool):
     futures["offset"] = pool.submit(offset)
     futures.update({name: pool.submit(simulate, name) for name in ("weights", "noise")})
     return futures
-
-
-def group_weights(figures, levels, pedestal, droop_rate):
-    """Group weights from the slots of the weights deck, with the preamp's gate taken out.
-
-    Slots 3 to 10 switch one group each about VTH, with the preamp's input joined to TOP. Slots
-    1 and 2 switch the calibration group from a held input above and below back to about VTH,
-    and slot 0 holds VREF/2 as their reference, so the held input that the group takes back to
-    VTH is its weight without the gate's charge. Taken from both sides, it is the weight about
-    VTH, as the others are. Returns the eight weights and the factor that took the gate out.
-    """
-    try:
-        def about_vth(k):
-            slot = k + 3
-            step = (figures[f"before_{slot}"] + figures[f"after_{slot}"]) / 2 - figures[f"switched_{slot}"]
-            # the MSB group is on at code 128, so it is switched off
-            return -step if k == 7 else step
-
-        def returned(slot):
-            level = figures[f"input_{slot}"]
-            held = (level + np.interp(level, levels, pedestal)
-                    - np.interp(level, levels, droop_rate) * WEIGHT_READ)
-            return held - figures[f"switched_{slot}"]
-
-        joined = [about_vth(k) for k in range(8)]
-        calibration = ((returned(1) - returned(0)) + (returned(0) - returned(2))) / 2
-        factor = calibration / joined[CALIBRATION_GROUP]
-    except KeyError as missing:
-        raise MeasurementError(f"the weights deck gave no {missing}") from None
-    if min(joined) <= 0 or not 0.9 < factor < 1.1:
-        raise MeasurementError("the weights deck gave a group step of the wrong sign or size")
-    return [weight * factor for weight in joined], factor
 
 
 def block_parameters(corner, futures):
@@ -138,13 +123,10 @@ def block_parameters(corner, futures):
         - np.interp(centre, levels, droop_rate) * DECISION_AFTER_HOLD
     )
 
-    weight, gate_factor = group_weights(weights, levels, pedestal, droop_rate)
-
     return {
         "vref": corner.vref,
         "vth": weights["vth"],
-        "weight": weight,
-        "gate_factor": gate_factor,
+        "weight": [weights[f"weight_{k}"] for k in range(8)],
         "offset": offset,
         "trip_offset": trip_offset,
         "noise_rms": noise["total_uv"] * 1e-6,
@@ -171,7 +153,6 @@ def parameter_lines(parameters):
     lines = [f"weight_sum_lsb = {sum(parameters['weight']) / LSB:.4f}"]
     lines += [f"weight_{k}_lsb = {value / LSB:.5f}" for k, value in enumerate(parameters["weight"])]
     lines += [
-        f"gate_factor = {parameters['gate_factor']:.6f}",
         f"vth_mv = {parameters['vth'] * 1e3:.4f}",
         f"trip_offset_mv = {parameters['trip_offset'] * 1e3:.4f}",
         f"offset_mv = {parameters['offset'] * 1e3:.4f}",

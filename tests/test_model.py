@@ -6,10 +6,9 @@ import numpy as np
 import pytest
 
 from sarbench.measure import LSB, TEST_CODES, MeasurementError, code_centred_inputs
-from sarbench.model import (POINTS, WEIGHT_READ, Model, convert_inputs, group_weights, read_codes,
-                            write_parameters)
+from sarbench.model import POINTS, Model, convert_inputs, read_codes, tracking_afe, write_parameters
 from sarbench.spectrum import sndr_db
-from sarbench.spice import SimulationError
+from sarbench.spice import ROOT, SimulationError
 
 
 def ideal():
@@ -146,73 +145,33 @@ def test_codes_are_converted_with_the_noise_off(tmp_path):
     assert sndr_db(read_codes(path, POINTS)[:, 0].astype(int), 409) < 45.0
 
 
-LEVELS = np.array(code_centred_inputs())
-PEDESTAL = 0.3e-3 * (LEVELS - 0.6) / 0.6
-DROOP = np.full(LEVELS.size, 200.0)
-WEIGHTS = [0.98 * LSB * 2**k for k in range(8)]
-GATE = 1.0025
-JOIN = 0.07e-3
+
+AFE = (ROOT / "spice" / "sar_afe.spice").read_text()
 
 
-def weight_slots(weights=WEIGHTS, gate=GATE):
-    """Readings of the weights deck for known weights, a known gate factor and the join's charge."""
-    def held(level, after):
-        return level + np.interp(level, LEVELS, PEDESTAL) - np.interp(level, LEVELS, DROOP) * after + JOIN
-
-    figures = {"input_0": 0.6, "switched_0": held(0.6, WEIGHT_READ)}
-    level = 0.6 + 2 * 0.98 * LSB
-    figures.update({"input_1": level, "switched_1": held(level, WEIGHT_READ) - weights[1]})
-    level = 0.6 - 2 * 0.98 * LSB
-    figures.update({"input_2": level, "switched_2": held(level, WEIGHT_READ) + weights[1]})
-    for k, weight in enumerate(weights):
-        slot = k + 3
-        level = 0.6 - weight / 2 if k == 7 else 0.6 + weight / 2
-        before = held(level, WEIGHT_READ - 0.5e-6)
-        move = weight / gate
-        figures.update({
-            f"input_{slot}": level,
-            f"before_{slot}": before,
-            f"switched_{slot}": held(level, WEIGHT_READ) + (move if k == 7 else -move),
-            f"after_{slot}": held(level, WEIGHT_READ + 0.5e-6),
-        })
-    return figures
+def test_tracking_afe_moves_only_the_comparator_to_track():
+    text = tracking_afe(AFE)
+    assert ".subckt sar_afe_tracking VIN " in text
+    assert "+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DEC VDD VSS TRACK\n" in text
+    assert "Xcomparator TOP VTH TRACK CMPCLK VBP DEC VDD VSS sar_comparator" in text
+    assert text.rstrip().endswith(".ends sar_afe_tracking")
+    # every other line is the analog top's own
+    kept = [line for line in AFE.splitlines() if not line.startswith((".subckt", "+ TRIM", "Xcomparator", ".ends"))]
+    assert all(line in text.splitlines() for line in kept)
 
 
-def test_group_weights_take_the_gate_out():
-    weights, factor = group_weights(weight_slots(), LEVELS, PEDESTAL, DROOP)
-    assert weights == pytest.approx(WEIGHTS, rel=1e-9)
-    assert factor == pytest.approx(GATE, rel=1e-9)
+def test_tracking_afe_keeps_a_wiring_slip_of_the_analog_top():
+    core = "Xcore VIN TOP SAMPLE BP_N8 BP_N7 BP_N6 BP_N5 BP_N4"
+    assert AFE.count(core) == 1
+    slipped = AFE.replace(core, "Xcore VIN TOP SAMPLE BP_N8 BP_N7 BP_N5 BP_N6 BP_N4")
+    assert "Xcore VIN TOP SAMPLE BP_N8 BP_N7 BP_N5 BP_N6 BP_N4" in tracking_afe(slipped)
 
 
-def test_group_weights_follow_each_group():
-    # two groups swapped in the analog top swap their weights
-    swapped = list(WEIGHTS)
-    swapped[4], swapped[5] = swapped[5], swapped[4]
-    weights, _ = group_weights(weight_slots(swapped), LEVELS, PEDESTAL, DROOP)
-    assert weights[4] == pytest.approx(2 * weights[5], rel=1e-9)
-
-
-def test_group_weights_with_a_missing_reading_fail():
-    figures = weight_slots()
-    del figures["after_6"]
-    with pytest.raises(MeasurementError, match="after_6"):
-        group_weights(figures, LEVELS, PEDESTAL, DROOP)
-
-
-@pytest.mark.parametrize("slot", [3, 10])
-def test_group_weights_with_a_step_of_the_wrong_sign_fail(slot):
-    figures = weight_slots()
-    figures[f"switched_{slot}"] = 2 * figures[f"before_{slot}"] - figures[f"switched_{slot}"]
-    with pytest.raises(MeasurementError):
-        group_weights(figures, LEVELS, PEDESTAL, DROOP)
-
-
-def test_group_weights_take_the_calibration_from_both_sides():
-    # a top-plate capacitance that rises through VTH makes the step from above larger than the
-    # one from below by as much as it makes it smaller
-    figures = weight_slots()
-    figures["switched_1"] -= 0.01 * WEIGHTS[1]
-    figures["switched_2"] -= 0.01 * WEIGHTS[1]
-    weights, factor = group_weights(figures, LEVELS, PEDESTAL, DROOP)
-    assert weights == pytest.approx(WEIGHTS, rel=1e-9)
-    assert factor == pytest.approx(GATE, rel=1e-9)
+@pytest.mark.parametrize("old, new", [
+    ("Xcomparator TOP VTH SAMPLE", "Xcomparator TOP VTH S0"),
+    (".ends sar_afe", ".ends"),
+    (".subckt sar_afe ", ".subckt afe "),
+])
+def test_tracking_afe_of_another_netlist_fails(old, new):
+    with pytest.raises(SimulationError):
+        tracking_afe(AFE.replace(old, new))
