@@ -222,11 +222,11 @@ draw of its noise.
 
 The preamp's input is left out of the model. It joins TOP at VTH after the hold, and every search
 ends with TOP at VTH, so its gate holds the same charge at both ends of a conversion and takes no
-part in the code. The pedestal is therefore taken with the input kept on VTH, and the weights
-are taken through the analog top with TOP swinging about VTH, where the search decides, and then
-scaled to take the gate's share out (design note "Model one code apart from the transistors at
-two inputs"). Taking them through the analog top keeps its wiring of the bottom plates in the
-model.
+part in the code. The pedestal and the weights are therefore taken with the input kept on VTH,
+and the weights with TOP swinging about VTH, where the search decides (design note "Model one
+code apart from the transistors at two inputs"). The weights deck runs sar_afe_tracking, which
+the model bench types out from the analog top's netlist with the comparator's SAMPLE moved to a
+pin of its own, so that the analog top's wiring of the bottom plates stays in the model.
 
 The residue of a conversion is V(TOP) - V(VTH) at its last decision, the eighth rising CMPCLK
 after the hold, in LSB of 4.6875 mV. The conversion deck reads the nets TOP and VTH of sar_afe
@@ -240,7 +240,7 @@ the drawn core's extraction, by these block simulations:
 
 | parameter | block simulation |
 |---|---|
-| group weights w_k, and VTH_32 | one hold per group at code 128, the group switched alone with TOP half its step either side of VTH, all scaled by the ratio of group 3's step from a held input back to VTH, where the gate's charge drops out, to its step about VTH (`benches/model_weights.sp`) |
+| group weights w_k, and VTH_32 | one hold per group at code 128, the group switched alone with TOP half its step either side of VTH and the preamp's input on VTH (`benches/model_weights.sp`) |
 | tracking time constant at the eight inputs | a 10 mV step while tracking (`benches/model_tau.sp`) |
 | pedestal and droop at the eight inputs | the hold bench (`benches/hold.sp`) |
 | comparator offset at TRIM = 32 | trip input of the whole decision path by bisection on single test-mode decisions, less the pedestal, droop and VTH_32 |
