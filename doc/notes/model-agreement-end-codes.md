@@ -23,8 +23,8 @@ A line through zero at mid-scale is a gain error of the model's DAC, about 0.3 L
 mid-scale, which is enough to move the end codes.
 
 ## Cause
-The group weights were measured with the preamp's input joined to TOP. Its gate then adds about
-10 fF to the top-plate parasitic of every weight. In a conversion this charge takes no part in
+The group weights were measured with the preamp's input joined to TOP. Its gate then adds 0.26%
+to the capacitance on TOP in every weight (about 10 fF, table below). In a conversion this charge takes no part in
 the code, because the input joins TOP while it sits at VTH and every search ends with TOP at VTH,
 so the gate holds the same charge at both ends. The model took the gate's capacitance into every
 DAC step but not the charge that the gate shares with TOP when it joins (the pedestal comes from
@@ -70,7 +70,7 @@ threshold from that VTH, with the comparator's offset referred to it.
 The model converts the eight inputs of the agreement with its noise off, because transistor
 transients in ngspice carry no device noise. The tone and its SNDR keep the noise.
 
-Two other ways of taking the gate out were tried and dropped:
+Three other ways of taking the gate out were tried and dropped:
 - The blocks of the analog top placed in the deck one by one, as the hold bench places them, gave
   the same weights, but then no parameter of the model depended on the analog top's own wiring,
   and the planted fault would no longer have reached the SNDR.
@@ -78,10 +78,11 @@ Two other ways of taking the gate out were tried and dropped:
   group's step from a held input back to VTH (where the gate's charge drops out) to its step
   about VTH, summed to 251.21 to 251.33 LSB at ss_cold against 251.13 LSB, and the residue
   difference at code 251 grew from -0.05 to -0.09 and -0.15 LSB (convert at ss_cold, with group 1
-  taken from both sides and group 3 from above). Weights taken from a held input back to VTH for every group put the top plate's bow
-  into the large groups, and the model's record then lost the array's DNL of -0.105 LSB at code
-  128 (0.0005 LSB with such weights, an Icarus run of the model on the tt parameters), because
-  the transition at code 128 sits at VTH, where no bow acts.
+  taken from both sides and group 3 from above).
+- Weights taken from a held input back to VTH for every group put the top plate's bow into the
+  large groups. The model's record then lost the array's DNL of -0.105 LSB at code 128 (0.0005
+  LSB with such weights, an Icarus run of the model on the tt parameters), because the
+  transition at code 128 sits at VTH, where no bow acts.
 
 ## How it was shown
 `signoff sim signoff/sar_adc.toml convert --corner CORNER` at tt, ss_cold and ff_hot, before and
