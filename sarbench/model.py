@@ -1,12 +1,14 @@
-"""Model bench: block simulations at the corner, the real-number model with the RTL, and the
-same eight inputs converted on transistors.
+"""Model bench: block simulations at the corner, then the real-number model with the RTL.
 
 Every parameter of the model comes from a simulation made here, at the corner that signoff
 hands over. The comparator noise is an estimate from .noise, since ngspice devices are silent
-in transient, and every output that depends on it says so.
+in transient, and every output that depends on it says so. The conversion bench runs the same
+block simulations through submit_blocks and block_parameters, and compares the model with its
+own transistor conversions.
 """
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -15,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sarbench.adc import RTL_VIEW, convert_eight, deck_at
+from sarbench.adc import deck_at
 from sarbench.measure import LSB, TEST_CODES, MeasurementError, code_centred_inputs
 from sarbench.offset import TestMode
 from sarbench.spectrum import coherent_cycles, dnl_inl, enob, read_record, sndr_db, write_record
@@ -41,11 +43,30 @@ ERROR_READ = 7.8e-6
 DECISION_AFTER_HOLD = 0.5e-6
 # the trip at mid-scale trim is searched within 2.56 mV of VREF/2, and again within 10 mV
 OFFSET_WINDOW, OFFSET_WIDE = 2.56e-3, 10e-3
-# block simulations and transistor conversions share this many ngspice threads
-WORKERS = 5
+# ngspice threads of the block simulations
+WORKERS = 4
 # The model bench starts among the last runs of a sign-off, beside power, whose single runs are
 # longer, so its simulations run at a lower priority and take the cores that power leaves.
 NICENESS = 10
+
+
+AFE_INCLUDE = ".include $ROOT/spice/sar_afe.spice"
+
+
+def tracking_afe(text):
+    """sar_afe as sar_afe_tracking, whose comparator takes its SAMPLE from the extra pin TRACK.
+
+    The weights deck holds the input with the preamp's input still on VTH, and this keeps the
+    analog top's own wiring of everything else.
+    """
+    ports = re.search(r"(?m)^\.subckt\s+sar_afe\s+([^\n]*(?:\n\+[^\n]*)*)", text)
+    comparator = re.compile(r"(?m)^(Xcomparator\s+TOP\s+VTH\s+)SAMPLE(\s)")
+    ends = re.compile(r"(?m)^\.ends\s+sar_afe\s*$")
+    if ports is None or len(comparator.findall(text)) != 1 or len(ends.findall(text)) != 1:
+        raise SimulationError("sar_afe has no single subcircuit with one comparator on SAMPLE")
+    text = text[:ports.start()] + f".subckt sar_afe_tracking {ports.group(1)} TRACK" + text[ports.end():]
+    text = comparator.sub(r"\1TRACK\2", text)
+    return ends.sub(".ends sar_afe_tracking", text)
 
 
 def submit_blocks(corner, pool):
@@ -56,13 +77,16 @@ def submit_blocks(corner, pool):
     decks = {
         "hold": ("hold.sp", [f"{name}_mv_{k}" for name in ("pedestal", "error") for k in TEST_CODES]),
         "tau": ("model_tau.sp", [f"tau_{k}" for k in TEST_CODES]),
-        "weights": ("model_weights.sp", [f"weight_{k}" for k in range(8)]),
+        "weights": ("model_weights.sp", [f"weight_{k}" for k in range(8)] + ["vth"]),
         "noise": ("comparator_noise.sp", ["total_uv"]),
     }
 
+    views = {"weights": {AFE_INCLUDE: tracking_afe((ROOT / "spice" / "sar_afe.spice").read_text())}}
+
     def simulate(name):
         deck, names = decks[name]
-        return Simulator(corner.folder / "blocks" / name).run(deck_at(deck, header, cells), names)
+        text = deck_at(deck, header, cells, views=views.get(name))
+        return Simulator(corner.folder / "blocks" / name).run(text, names)
 
     # The trip input of the whole decision path at mid-scale trim
     def offset():
@@ -90,15 +114,18 @@ def block_parameters(corner, futures):
     pedestal = pedestal_read + droop_rate * PEDESTAL_READ
 
     # The trip input carries the pedestal and the droop at mid-scale, which the model adds on
-    # its own, so they are taken out here.
+    # its own, so they are taken out here, and the offset is referred to VTH.
     offset = (
         trip_offset
+        + centre
+        - weights["vth"]
         + np.interp(centre, levels, pedestal)
         - np.interp(centre, levels, droop_rate) * DECISION_AFTER_HOLD
     )
 
     return {
         "vref": corner.vref,
+        "vth": weights["vth"],
         "weight": [weights[f"weight_{k}"] for k in range(8)],
         "offset": offset,
         "trip_offset": trip_offset,
@@ -111,13 +138,30 @@ def block_parameters(corner, futures):
 
 
 def write_parameters(path, parameters):
-    lines = [f"vref 0 {parameters['vref']:.9e}", f"offset 0 {parameters['offset']:.9e}",
+    lines = [f"vref 0 {parameters['vref']:.9e}", f"vth 0 {parameters['vth']:.9e}",
+             f"offset 0 {parameters['offset']:.9e}",
              f"noise_rms 0 {parameters['noise_rms']:.9e}", f"seed 0 {SEED}",
              f"levels 0 {len(parameters['level'])}"]
     lines += [f"weight {k} {value:.9e}" for k, value in enumerate(parameters["weight"])]
     for name in ("level", "pedestal", "droop_rate", "tau"):
         lines += [f"{name} {k} {value:.9e}" for k, value in enumerate(parameters[name])]
     path.write_text("\n".join(lines) + "\n")
+
+
+def parameter_lines(parameters):
+    """Figures of the model's parameters, as both benches print them."""
+    lines = [f"weight_sum_lsb = {sum(parameters['weight']) / LSB:.4f}"]
+    lines += [f"weight_{k}_lsb = {value / LSB:.5f}" for k, value in enumerate(parameters["weight"])]
+    lines += [
+        f"vth_mv = {parameters['vth'] * 1e3:.4f}",
+        f"trip_offset_mv = {parameters['trip_offset'] * 1e3:.4f}",
+        f"offset_mv = {parameters['offset'] * 1e3:.4f}",
+        f"noise_estimate_uv = {parameters['noise_rms'] * 1e6:.2f}",
+        f"pedestal_max_mv = {np.max(np.abs(parameters['pedestal'])) * 1e3:.4f}",
+        f"droop_max_mv_per_us = {np.max(np.abs(parameters['droop_rate'])) * 1e-3:.5f}",
+        f"tau_max_us = {np.max(parameters['tau']) * 1e6:.4f}",
+    ]
+    return lines
 
 
 class Model:
@@ -149,11 +193,23 @@ class Model:
         return output
 
 
-def read_codes(path, count):
+def read_codes(path, count, columns=None):
     rows = np.loadtxt(path, ndmin=2)
     if rows.shape[0] != count:
         raise MeasurementError(f"{path.name} holds {rows.shape[0]} rows, not {count}")
+    if columns is not None and rows.shape[1] != columns:
+        raise MeasurementError(f"{path.name} holds {rows.shape[1]} columns, not {columns}")
     return rows
+
+
+def convert_inputs(model, trim):
+    """Codes and last-decision residues (LSB) of the model at the eight inputs, keyed by code."""
+    rows = read_codes(model.run("codes", f"trim={trim}"), len(TEST_CODES), columns=3)
+    if list(rows[:, 0]) != list(TEST_CODES):
+        raise MeasurementError("the model converted other inputs than the eight of the rows")
+    codes = {k: float(code) for k, code in zip(TEST_CODES, rows[:, 1])}
+    residues = {k: float(residue) for k, residue in zip(TEST_CODES, rows[:, 2])}
+    return codes, residues
 
 
 def main():
@@ -161,18 +217,8 @@ def main():
         corner = Corner()
         os.nice(NICENESS)
         with ThreadPoolExecutor(WORKERS) as pool:
-            # the conversions are queued behind the block simulations and run as threads free up
-            blocks = submit_blocks(corner, pool)
-            converted, _ = convert_eight(corner.header, corner.netlist, corner.folder / "conversions",
-                                         views=RTL_VIEW, executor=pool, trim=TRIM_MID)
-            parameters = block_parameters(corner, blocks)
-        transistor = np.array([converted[f"code_{k}"] for k in TEST_CODES])
-
+            parameters = block_parameters(corner, submit_blocks(corner, pool))
         model = Model(corner.folder / "model", parameters)
-        rows = read_codes(model.run("codes"), len(TEST_CODES))
-        if list(rows[:, 0]) != list(TEST_CODES):
-            raise MeasurementError("the model converted other inputs than the eight of the rows")
-        modelled = rows[:, 1]
 
         cycles = coherent_cycles(TONE, SAMPLE_RATE, POINTS)
         amplitude = LSB * 256 / 2 * 10 ** (LEVEL_DBFS / 20)
@@ -190,19 +236,7 @@ def main():
         return 1
 
     print("note: comparator noise is an estimate from .noise, so sndr_db and enob are estimates too")
-    print(f"weight_sum_lsb = {sum(parameters['weight']) / LSB:.4f}")
-    for k, value in enumerate(parameters["weight"]):
-        print(f"weight_{k}_lsb = {value / LSB:.5f}")
-    print(f"trip_offset_mv = {parameters['trip_offset'] * 1e3:.4f}")
-    print(f"offset_mv = {parameters['offset'] * 1e3:.4f}")
-    print(f"noise_estimate_uv = {parameters['noise_rms'] * 1e6:.2f}")
-    print(f"pedestal_max_mv = {np.max(np.abs(parameters['pedestal'])) * 1e3:.4f}")
-    print(f"droop_max_mv_per_us = {np.max(np.abs(parameters['droop_rate'])) * 1e-3:.5f}")
-    print(f"tau_max_us = {np.max(parameters['tau']) * 1e6:.4f}")
-    for k, mine, theirs in zip(TEST_CODES, modelled, transistor):
-        print(f"model_code_{k} = {mine:.0f}")
-        print(f"transistor_code_{k} = {theirs:.0f}")
-    print(f"agreement_lsb = {np.max(np.abs(modelled - transistor)):.0f}")
+    print("\n".join(parameter_lines(parameters)))
     print(f"tone_cycles = {cycles}")
     print(f"sndr_db = {sndr:.3f}")
     print(f"enob = {enob(sndr):.3f}")
