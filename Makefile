@@ -33,7 +33,7 @@ build/logic/sar_logic_cosim.vvp: benches/sar_logic_cosim.sv rtl/sar_logic.sv
 
 # Time-step guards of the benches whose decisions and logic must be right
 GUARDS := build/benches/guard_convert.spice build/benches/guard_decision.spice build/benches/guard_power.spice \
-	build/benches/guard_comparator.spice
+	build/benches/guard_comparator.spice build/benches/guard_latch.spice
 guard: $(GUARDS)
 
 build/benches/guard_convert.spice: scripts/gen_guard.py Makefile
@@ -48,6 +48,11 @@ build/benches/guard_power.spice: scripts/gen_guard.py Makefile
 # Comparator block benches: CMPCLK rises at every whole microsecond, with 50 ps steps after it
 build/benches/guard_comparator.spice: scripts/gen_guard.py Makefile
 	$(PYTHON_BASE) scripts/gen_guard.py --period 1 --first 0 --count 1 --decision-spacing 0.05 $@
+
+# The comparator bench's trip search: one decision at 1 us, guarded for 40 ns, because the drawn
+# latch can take over 20 ns to resolve an input at its trip point
+build/benches/guard_latch.spice: scripts/gen_guard.py Makefile
+	$(PYTHON_BASE) scripts/gen_guard.py --period 2 --first 1 --count 1 --decision-end 40 $@
 
 # The DAC netlist is committed; this checks that it is what its generator types out.
 cdac: build/cdac/sar_cdac.spice

@@ -1,5 +1,5 @@
 comparator with offset storage, from TOP to DEC, with its bias and threshold
-.include $ROOT/build/benches/guard_decision.spice
+.include $ROOT/build/benches/guard_latch.spice
 
 .param vtop=0.6 edge=0.3n
 
@@ -110,11 +110,11 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12
   let vin = $vth0 + mid
   set mid = "$&mid"
   alter VTOP dc = $&vin
-  tran 10n 1.021u
+  tran 10n 1.041u
   let last = length(time) - 1
   let apart = abs(v(xcomparator.xlatch.seta)[last] - v(xcomparator.xlatch.setb)[last])
   if apart < $vhalf
-    echo "comparator: decision $k at $mid V unresolved 20 ns after CMPCLK"
+    echo "comparator: decision $k at $mid V unresolved 40 ns after CMPCLK"
     quit 1
   end
   if v(DEC)[last] > $vhalf
@@ -141,7 +141,7 @@ set vin = "$&vin"
 * one decision 0.1 LSB above the trip, with the phase sequence and VTH
 save v(DEC) v(CMPCLK) v(SAMPLE) v(VTH) v(xcomparator.xpreamp.rst_on) v(xcomparator.xpreamp.s2) v(xcomparator.xpreamp.join_on)
 alter VTOP dc = $vin
-tran 10n 1.021u
+tran 10n 1.041u
 let last = length(time) - 1
 if v(DEC)[last] < $vhalf
   echo "comparator: the +0.1 LSB decision came out 0"

@@ -27,18 +27,19 @@ def window(edge_ns, start, stop, spacing):
     return [edge_ns + start + index * spacing for index in range(count + 1)]
 
 
-def corners(first_us, count, clock_first_us=None, clock_count=0, decision_spacing=None):
+def corners(first_us, count, clock_first_us=None, clock_count=0, decision_spacing=None, decision_end=None):
     start, stop, spacing = DECISION_WINDOW
     times = []
     for decision in range(count):
-        times += window((first_us + decision) * 1000, start, stop, decision_spacing or spacing)
+        times += window((first_us + decision) * 1000, start, decision_end or stop, decision_spacing or spacing)
     for edge in range(clock_count):
         times += window((clock_first_us + edge) * 1000, *CLOCK_WINDOW)
     return sorted(set(round(time, 3) for time in times))
 
 
-def guard(period_us, first_us, count, clock_first_us=None, clock_count=0, decision_spacing=None):
-    times = corners(first_us, count, clock_first_us, clock_count, decision_spacing)
+def guard(period_us, first_us, count, clock_first_us=None, clock_count=0, decision_spacing=None,
+          decision_end=None):
+    times = corners(first_us, count, clock_first_us, clock_count, decision_spacing, decision_end)
     points = ["0 0"] + [f"{time:.2f}n {index % 2}" for index, time in enumerate(times)]
     points.append(f"{period_us * 1000:g}n 0")
     lines = ["+ " + " ".join(points[start:start + 10]) for start in range(0, len(points), 10)]
@@ -63,6 +64,8 @@ def main():
                         help="rising CLK edges one microsecond apart to guard in every period")
     parser.add_argument("--decision-spacing", type=float,
                         help="corner spacing in ns after each CMPCLK rise (default 0.2)")
+    parser.add_argument("--decision-end", type=float,
+                        help="end of the guarded window in ns after each CMPCLK rise (default 12.5)")
     parser.add_argument("output", type=Path)
     args = parser.parse_args()
     if args.first + args.count > args.period:
@@ -73,7 +76,7 @@ def main():
         parser.error("the clock edges do not fit in the period")
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(guard(args.period, args.first, args.count, args.clock_first,
-                                 args.clock_count, args.decision_spacing))
+                                 args.clock_count, args.decision_spacing, args.decision_end))
 
 
 if __name__ == "__main__":
