@@ -10,6 +10,13 @@ gate whose half-width dummies switch on the opposite phase. A preamplifier with 
 and a double-tail latch compare the top plate with a trimmed threshold near VREF/2, and the SAR
 logic runs a binary search of eight decisions, one per 1 MHz clock cycle.
 
+The specification names a StrongARM latch, and this converter uses a double-tail latch instead.
+The latch's inputs float on the preamp's storage capacitors, and a StrongARM's input pair draws
+its channel charge from them each time the clock turns its tail on, by an amount that depends on
+their levels and exceeds the signal. The double-tail latch biases its pair from the hold on, so
+that charge is drawn while the inputs are still held, and the clock only releases the precharge
+of the pair's drains.
+
 ## Figures
 
 Every figure names its view: "sch + ext" is the schematic of comparator, bias, ladder and logic
