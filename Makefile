@@ -129,9 +129,11 @@ signoff: all
 	signoff run $(CONFIG)
 
 # What CI runs; the pending list is printed whatever the verdict
+# The command benches run one ngspice at a time here, because signoff already keeps every core busy
+# with runs side by side, and more simulations than cores cost CPU time, not only wall time.
 ci: all test
 	status=0; for block in core bias threshold comparator; do signoff run signoff/sar_$$block.toml || status=1; done; \
-	signoff run $(CONFIG) || status=1; \
+	SARBENCH_THREADS=1 signoff run $(CONFIG) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Convert the eight test inputs at typical and print the codes

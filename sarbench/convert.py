@@ -15,7 +15,7 @@ from sarbench.adc import RTL_VIEW, convert_eight
 from sarbench.measure import TEST_CODES, MeasurementError, agreement, endpoint_corrected
 from sarbench.model import Model, block_parameters, convert_inputs, parameter_lines, submit_blocks
 from sarbench.offset import production_trim
-from sarbench.spice import Corner, SimulationError
+from sarbench.spice import Corner, SimulationError, bench_threads
 
 # ngspice threads of the trim, the block simulations and the conversions together
 WORKERS = 4
@@ -49,7 +49,7 @@ def agreement_lines(transistor, model_codes, model_residues):
 def main():
     try:
         corner = Corner()
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(bench_threads(WORKERS)) as pool:
             # the trim first, because the conversions wait for its code
             trim = pool.submit(production_trim, corner)
             blocks = submit_blocks(corner, pool)

@@ -21,7 +21,7 @@ from sarbench.adc import deck_at
 from sarbench.measure import LSB, TEST_CODES, MeasurementError, code_centred_inputs
 from sarbench.offset import TestMode
 from sarbench.spectrum import coherent_cycles, dnl_inl, enob, read_record, sndr_db, write_record
-from sarbench.spice import ROOT, Corner, SimulationError, Simulator
+from sarbench.spice import Corner, ROOT, SimulationError, Simulator, bench_threads
 from sarbench.trim import TRIM_MID, trip_near
 
 SOURCES = [
@@ -216,7 +216,7 @@ def main():
     try:
         corner = Corner()
         os.nice(NICENESS)
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(bench_threads(WORKERS)) as pool:
             parameters = block_parameters(corner, submit_blocks(corner, pool))
         model = Model(corner.folder / "model", parameters)
 

@@ -1,4 +1,5 @@
-"""Power at 10 kS/s: three frames converting different inputs, one run each, side by side.
+"""Power at 10 kS/s: three frames converting different inputs, one run each, side by side
+unless SARBENCH_THREADS asks for fewer.
 
 Each run stops 20 us into its frame and counts the rest of the frame from four idle cycles
 (benches/power.sp).
@@ -8,7 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from sarbench.adc import deck_at
-from sarbench.spice import Corner, SimulationError, Simulator
+from sarbench.spice import Corner, SimulationError, Simulator, bench_threads
 
 LEVELS = (0.3, 0.6, 0.9)
 NAMES = ["bias_vsg", "vdd_uw", "vref_uw", "total_uw"]
@@ -22,7 +23,7 @@ def main():
             deck = deck_at("power.sp", corner.header, corner.netlist, vin_level=LEVELS[index])
             return Simulator(corner.folder / f"frame{index}", timeout=1800).run(deck, NAMES)
 
-        with ThreadPoolExecutor(len(LEVELS)) as pool:
+        with ThreadPoolExecutor(bench_threads(len(LEVELS))) as pool:
             frames = list(pool.map(frame, range(len(LEVELS))))
     except (SimulationError, ValueError) as failure:
         message = str(failure).replace("=", " is ")

@@ -44,6 +44,24 @@ def read_figures(text, names):
     return found
 
 
+def bench_threads(default):
+    """How many ngspice runs one command bench may keep going at once.
+
+    SARBENCH_THREADS overrides the bench's own default. CI sets it to 1, so that the runs that
+    signoff starts side by side fill the cores without crowding them.
+    """
+    text = os.environ.get("SARBENCH_THREADS")
+    if text is None:
+        return default
+    try:
+        count = int(text)
+    except ValueError:
+        raise SimulationError(f"SARBENCH_THREADS is {text!r}, not a whole number") from None
+    if count < 1:
+        raise SimulationError(f"SARBENCH_THREADS is {count}, less than one")
+    return count
+
+
 class Corner:
     """The corner and sample that signoff hands a command bench."""
 

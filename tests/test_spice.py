@@ -1,6 +1,6 @@
 import pytest
 
-from sarbench.spice import SimulationError, read_figures, retarget
+from sarbench.spice import SimulationError, bench_threads, read_figures, retarget
 
 HEADER = """* ss_cold
 .option seed=3
@@ -43,3 +43,16 @@ def test_retarget_keeps_seed_and_process():
 def test_retarget_needs_its_lines():
     with pytest.raises(SimulationError):
         retarget(HEADER.replace(".temp -40\n", ""), 1.8, 27)
+
+
+def test_bench_threads(monkeypatch):
+    monkeypatch.delenv("SARBENCH_THREADS", raising=False)
+    assert bench_threads(4) == 4
+    monkeypatch.setenv("SARBENCH_THREADS", "1")
+    assert bench_threads(4) == 1
+    monkeypatch.setenv("SARBENCH_THREADS", "6")
+    assert bench_threads(3) == 6
+    for text in ("0", "-2", "two", ""):
+        monkeypatch.setenv("SARBENCH_THREADS", text)
+        with pytest.raises(SimulationError):
+            bench_threads(4)
