@@ -250,6 +250,15 @@ extraction, and those of CR1 to LR5 from the view that each row names.
      - Run on 20 mismatch samples at ff_hot and ss_cold. The order holds on every sample.
      - The comparator record, "Phase sequence": smallest gap 0.96 ns at ff_hot and 1.74 ns at
        ss_cold on the rising edge, 1.66 ns and 6.11 ns on the falling edge.
+   * - CR6
+     - minor
+     - The datasheet called the latch a double-tail latch without saying that the
+       specification names a StrongARM, nor why it departs.
+     - The README and the datasheet state the departure and its reason: the latch's inputs
+       float on the storage capacitors, and a StrongARM's pair draws its channel charge from
+       them at every clock edge by more than the signal.
+     - The README's opening section and the datasheet's; the design note "Latch inputs kicked
+       by the input pair's channel charge" for the reason.
    * - LR1
      - serious
      - The start-up bench read bias device currents by instance name, which signoff renumbers
