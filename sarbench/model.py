@@ -69,6 +69,21 @@ def tracking_afe(text):
     return ends.sub(".ends sar_afe_tracking", text)
 
 
+# The noise deck reads INP inside the preamp. An extracted comparator is one flat cell, in which
+# the preamp's nets are named xpreamp_NET, and signoff renames probes only in the decks that it
+# runs itself.
+INP_PROBE = "v(xcomparator.xpreamp.inp,VTH)"
+
+
+def noise_probes(cells):
+    """The noise deck's probe of INP, as the comparator in cells names it."""
+    if re.search(r"(?im)^\.subckt\s+sar_preamp\b", cells):
+        return {}
+    if not re.search(r"(?im)^\.subckt\s+sar_comparator\b", cells):
+        raise SimulationError("the netlist holds no sar_comparator")
+    return {INP_PROBE: INP_PROBE.replace("xpreamp.inp", "xpreamp_inp")}
+
+
 def submit_blocks(corner, pool):
     """The block simulations, queued on pool, one ngspice thread each in a folder of its own."""
     header, cells = corner.header, corner.netlist
@@ -81,12 +96,15 @@ def submit_blocks(corner, pool):
         "noise": ("comparator_noise.sp", ["total_uv"]),
     }
 
-    views = {"weights": {AFE_INCLUDE: tracking_afe((ROOT / "spice" / "sar_afe.spice").read_text())}}
+    views = {"weights": {AFE_INCLUDE: tracking_afe((ROOT / "spice" / "sar_afe.spice").read_text())},
+             "noise": noise_probes(cells)}
 
+    # Each simulation gets half an hour, because a loaded machine can take several times the
+    # few minutes that the longest takes alone.
     def simulate(name):
         deck, names = decks[name]
         text = deck_at(deck, header, cells, views=views.get(name))
-        return Simulator(corner.folder / "blocks" / name).run(text, names)
+        return Simulator(corner.folder / "blocks" / name, timeout=1800).run(text, names)
 
     # The trip input of the whole decision path at mid-scale trim
     def offset():

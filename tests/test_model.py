@@ -175,3 +175,19 @@ def test_tracking_afe_keeps_a_wiring_slip_of_the_analog_top():
 def test_tracking_afe_of_another_netlist_fails(old, new):
     with pytest.raises(SimulationError):
         tracking_afe(AFE.replace(old, new))
+
+
+def test_noise_probe_follows_the_comparator_view():
+    from sarbench.adc import deck_at
+    from sarbench.model import INP_PROBE, noise_probes
+    from sarbench.spice import SimulationError
+
+    schematic = ".subckt sar_comparator TOP VTH\nXpreamp TOP VTH sar_preamp\n.ends\n.subckt sar_preamp TOP VTH\n.ends\n"
+    flat = ".subckt sar_comparator TOP VTH\nX9 xpreamp_tail xpreamp_inp xpreamp_casn VDD pfet\n.ends\n"
+    assert noise_probes(schematic) == {}
+    views = noise_probes(flat)
+    assert views == {INP_PROBE: "v(xcomparator.xpreamp_inp,VTH)"}
+    deck = deck_at("comparator_noise.sp", "* header", flat, views=views)
+    assert "xcomparator.xpreamp_inp" in deck and "xcomparator.xpreamp.inp" not in deck
+    with pytest.raises(SimulationError):
+        noise_probes(".subckt sar_bias VBP\n.ends\n")
