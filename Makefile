@@ -32,12 +32,17 @@ build/logic/sar_logic_cosim.vvp: benches/sar_logic_cosim.sv rtl/sar_logic.sv
 	iverilog -g2012 -o $@ benches/sar_logic_cosim.sv rtl/sar_logic.sv
 
 # Time-step guards of the benches whose decisions and logic must be right
-GUARDS := build/benches/guard_convert.spice build/benches/guard_decision.spice build/benches/guard_power.spice \
+GUARDS := build/benches/guard_convert.spice build/benches/guard_convert_rtl.spice build/benches/guard_decision.spice \
+	build/benches/guard_power.spice \
 	build/benches/guard_comparator.spice build/benches/guard_latch.spice
 guard: $(GUARDS)
 
 build/benches/guard_convert.spice: scripts/gen_guard.py Makefile
 	$(PYTHON_BASE) scripts/gen_guard.py --period 12 --first 4 --count 8 --clock-first 0.5 --clock-count 12 $@
+
+# The same frames with the logic as RTL through d_cosim, which has no flip-flops to guard at CLK
+build/benches/guard_convert_rtl.spice: scripts/gen_guard.py Makefile
+	$(PYTHON_BASE) scripts/gen_guard.py --period 12 --first 4 --count 8 $@
 
 build/benches/guard_decision.spice: scripts/gen_guard.py Makefile
 	$(PYTHON_BASE) scripts/gen_guard.py --period 2 --first 1 --count 1 $@
@@ -129,11 +134,12 @@ signoff: all
 	signoff run $(CONFIG)
 
 # What CI runs; the pending list is printed whatever the verdict
-# The command benches run one ngspice at a time here, because signoff already keeps every core busy
-# with runs side by side, and more simulations than cores cost CPU time, not only wall time.
+# The converter's sign-off keeps two simulations going at a time. They share the memory bus, and
+# on the machine that CI was timed on, eight at once cost each about twice the CPU time of one
+# alone and four about 1.5 times, while CI is held to its CPU time more than to its wall time.
 ci: all test
 	status=0; for block in core bias threshold comparator; do signoff run signoff/sar_$$block.toml || status=1; done; \
-	SARBENCH_THREADS=1 signoff run $(CONFIG) || status=1; \
+	SARBENCH_THREADS=1 signoff run -j 2 $(CONFIG) || status=1; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Convert the eight test inputs at typical and print the codes

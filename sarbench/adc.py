@@ -33,8 +33,12 @@ def set_params(deck, **values):
     return deck
 
 
-# the product top with its logic as RTL through d_cosim, for the long benches
-RTL_VIEW = {".include $ROOT/spice/sar_adc.spice": ".include $ROOT/benches/sar_adc_rtl.spice"}
+# the product top with its logic as RTL through d_cosim, for the long benches, whose time-step
+# guard needs no windows at the CLK edges, because the RTL has no flip-flops in the transient
+RTL_VIEW = {
+    ".include $ROOT/spice/sar_adc.spice": ".include $ROOT/benches/sar_adc_rtl.spice",
+    ".include $ROOT/build/benches/guard_convert.spice": ".include $ROOT/build/benches/guard_convert_rtl.spice",
+}
 
 
 def deck_at(name, header, cells, views=None, **values):
