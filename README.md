@@ -43,11 +43,14 @@ inputs float, and the clock only releases the precharge of the pair's drains.
 
 ## Results
 
-Every figure below comes from the schematic of the comparator, bias, ladder and logic with the
-drawn core's capacitance-only extraction (view "sch + ext"), or from the extracted core alone
-("ext"), as the last column says. The logic is the synthesised sky130_fd_sc_hd netlist in
-convert_tt and power, and its RTL joined through ngspice d_cosim in the other whole-converter
-benches. The mismatch rows take 20 samples at each corner shown.
+Every figure below comes from the CI run on commit eb40f49, made before the comparator, threshold
+ladder and bias were drawn and before the preamp's common-mode loop was damped. Its view is the
+schematic of the comparator, bias, ladder and logic with the drawn core's capacitance-only
+extraction ("sch + ext"), or the extracted core alone ("ext"), as the last column says. The
+converter is now signed with all four drawn cells as their extractions, and this table was not
+taken again in that view. The logic is the synthesised sky130_fd_sc_hd netlist in convert_tt and
+power, and its RTL joined through ngspice d_cosim in the other whole-converter benches. The
+mismatch rows take 20 samples at each corner shown.
 
 | figure | limit | tt | ss_cold | ff_hot | bench | view |
 |---|---|---|---|---|---|---|
@@ -66,7 +69,7 @@ benches. The mismatch rows take 20 samples at each corner shown.
 | dnl_carries of the core alone | 0.5 LSB | 0.118 | 0.100 | 0.142 | core dnl | ext |
 | bias_startup | 50 us | 10.15 | 12.40 | 10.03 | startup | sch |
 | bias current, all of sar_bias (uA) | budget at most 0.8 at tt, 1.3 at ff_hot | 0.50 | 0.35 | 0.74 | startup | sch |
-| power at 10 kS/s, 1.8 V and 27 C (uW) | 12 uW | 4.64 | | | power | sch + ext |
+| power at 10 kS/s, 1.8 V and 27 C (uW), the clock's share low | 12 uW | 4.64 | | | power | sch + ext, cells without junction areas or wiring capacitance |
 | sndr, 998.5 Hz at -1 dBFS (estimate, comparator noise from .noise) | 45 dB, stretch 47 dB | 49.15 | 48.86 | 48.87 | model | model |
 | model_agreement, model codes against transistor codes | 1 LSB | 1 | 1 | 1 | model | model, sch + ext |
 | logic_bench, failed checks of the logic bench | 0 | 0 | | | logic | RTL + model |
@@ -75,14 +78,17 @@ benches. The mismatch rows take 20 samples at each corner shown.
 | setup_slack_slow, hold_slack_slow, ss cells at -40 C and 1.6 V with maximum RC, 5% derate | at least 0 ns | 195.57, 0.599 ns | | | flow | layout |
 | setup_slack_fast, hold_slack_fast, ff cells at -40 C and 1.95 V with minimum RC, 5% derate | at least 0 ns | 198.77, 0.109 ns | | | flow | layout |
 
-The figures come from the last CI run of `.ci/run` on a clean clone made on 2026-12-25 (SIGNOFF PASS
-for both configurations, 29.3 minutes on 8 cores, commit eb40f49), read from its `build/signoff/sar_adc/spec` and `build/signoff/sar_core/spec`
-folders. The conversion codes at tt are 2, 37, 73, 110, 145, 182, 218 and 253 for the inputs
-centred on codes 4, 39, 74, 110, 145, 181, 216 and 251, the same with the logic as transistors
-(convert_tt, TRIM = 32) and as RTL (convert, after the production trim). The offset before trim
-is printed by the trim bench for every sample, with TRIM = 32 and the preamp's offset already
-stored. The sndr figures are estimates, because the model's comparator noise comes from
-`.noise`. The datasheet (doc/datasheet.md) has the model's linearity and spectrum.
+The figures come from the CI run of `.ci/run` on a clean clone made on 2026-12-25 (SIGNOFF PASS
+for both configurations then signed, 29.3 minutes on 8 cores, commit eb40f49), read from its
+`build/signoff/sar_adc/spec` and `build/signoff/sar_core/spec` folders. The power bench simulates
+the standard cells from the kit's cell netlists, which carry no junction areas or wiring
+capacitance, so the clock's share of the power figure is low. The conversion codes at tt are 2,
+37, 73, 110, 145, 182, 218 and 253 for the inputs centred on codes 4, 39, 74, 110, 145, 181, 216
+and 251, the same with the logic as transistors (convert_tt, TRIM = 32) and as RTL (convert,
+after the production trim). The offset before trim is printed by the trim bench for every sample,
+with TRIM = 32 and the preamp's offset already stored. The sndr figures are estimates, because
+the model's comparator noise comes from `.noise`. The datasheet (doc/datasheet.md) has the
+model's linearity and spectrum.
 
 The factor a is below the 0.98 that SAR ADC architecture, Sampling and conversion, asks for at
 cap low: the drawn core puts about 59 fF on TOP besides the array (the top-plate spines and feed

@@ -25,6 +25,11 @@ parameters from block simulations of that view at the same corner, and "layout" 
 logic with its extracted wiring. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low).
 
+Both tables come from the CI run on commit eb40f49, made before the comparator, threshold ladder
+and bias were drawn and before the preamp's common-mode loop was damped. The converter is now
+signed with all four drawn cells as their extractions, and these tables were not taken again in
+that view.
+
 | figure | limit | tt | ss_cold | ff_hot | view |
 |---|---|---|---|---|---|
 | code error after endpoint correction, eight inputs 0.02 to 1.18 V, after the production trim | at most 1 LSB | 0.56 LSB | 0.43 LSB | 0.42 LSB | sch + ext |
@@ -139,14 +144,16 @@ or 63 means that the offset lies beyond the trim's reach, and the part fails. Th
 
 ## Power
 
-At 1.8 V, 27 C, typical and 10 kS/s the converter draws 4.64 uW in all, 3.93 uW from VDD and
-0.72 uW from VREF, against the 12 uW of the specification (sch + ext, with the logic as
-transistors). The figure is the mean of three frames, run side by side, that convert 0.3, 0.6
-and 0.9 V, and it includes the bias, the preamp, the threshold ladder, the DAC's switching and
-the logic. Each run simulates the conversion and four idle clock cycles after it, and counts the
-rest of the 100 us frame as repeats of those cycles. Most of the power is static. Between
-conversions the converter draws 4.30 uW, mostly the preamp's tail and the bias from VDD and the
-ladder's 0.55 uA from VREF, so the power hardly changes with the input (4.61 to 4.66 uW).
+At 1.8 V, 27 C, typical and 10 kS/s the converter draws 4.64 uW in all, 3.93 uW from VDD and 0.72
+uW from VREF, against the 12 uW of the specification (sch + ext, with the logic as transistors).
+The standard cells are simulated from the kit's cell netlists, which carry no junction areas or
+wiring capacitance, so the clock's share of this figure is low. The figure is the mean of three
+frames, run side by side, that convert 0.3, 0.6 and 0.9 V, and it includes the bias, the preamp,
+the threshold ladder, the DAC's switching and the logic. Each run simulates the conversion and
+four idle clock cycles after it, and counts the rest of the 100 us frame as repeats of those
+cycles. Most of the power is static. Between conversions the converter draws 4.30 uW, mostly the
+preamp's tail and the bias from VDD and the ladder's 0.55 uA from VREF, so the power hardly
+changes with the input (4.61 to 4.66 uW).
 
 ## Layout
 
@@ -156,8 +163,13 @@ The core (the 256-unit array with its dummy ring, the nine bottom-plate drivers 
 gate with its dummies) is drawn by a Magic script from the kit's device generators. It passes
 DRC and LVS, and its extraction takes the place of the sampler and DAC schematics in every
 converter figure above. The logic is placed and routed by the stock OpenROAD flow for sky130hd
-(die of 61 by 61 um, no routing, DRC or antenna violation). The comparator, bias and threshold
-ladder are not drawn yet.
+(die of 61 by 61 um, no routing, DRC or antenna violation). The comparator (sar_comparator,
+preamp and latch in one cell), the threshold ladder (sar_threshold) and the bias (sar_bias) are
+drawn too, each by a Magic script from the kit's device generators, and each passes DRC and LVS
+in its own sign-off configuration. The layout record, in its sections Drawn bias, Drawn
+threshold ladder and Drawn comparator, gives their floorplans, ports and extracted figures. The
+converter's configuration signs all four cells as their capacitance-only extractions, but the
+figures above were taken before the other three were drawn (How the figures were made).
 
 ## Known limits
 
@@ -181,9 +193,14 @@ specification is met. Each stands in the project's pending list with its figures
 ## How the figures were made
 
 Every figure above comes from the CI run of `.ci/run` on a clean clone of commit eb40f49 on
-2026-12-25, in which both configurations, `signoff/sar_adc.toml` and `signoff/sar_core.toml`, gave
-SIGNOFF PASS. The plots were drawn by `scripts/datasheet_plots.py` from the model records of the
-CI run on commit 89ba7d5, whose figures are the same (`make datasheet-plots MODEL_SPEC=...`). The noise estimate comes from `.noise`, and the
-figures that depend on it (SNDR, ENOB) are estimates. Block characterisation records outside CI
-(the comparator, the sampler sweep and the crossings of process, supply, temperature and
-passives) are in the comparator, sampler and crossings records under doc/.
+2026-12-25, in which both configurations, `signoff/sar_adc.toml` and `signoff/sar_core.toml`,
+gave SIGNOFF PASS. At that commit the comparator, threshold ladder and bias were schematics, the
+preamp's common-mode loop had no damping, and the drawn core was the only extraction in the
+converter, so the figures describe that design, in the views that their rows name. Later commits
+drew the three cells, damped the loop and sign the converter with the four extractions, and the
+figures here were not taken again from a run of the current design. The plots were drawn by
+`scripts/datasheet_plots.py` from the model records of the CI run on commit 89ba7d5, whose
+figures are the same (`make datasheet-plots MODEL_SPEC=...`). The noise estimate comes from
+`.noise`, and the figures that depend on it (SNDR, ENOB) are estimates. Block characterisation
+records outside CI (the comparator, the sampler sweep and the crossings of process, supply,
+temperature and passives) are in the comparator, sampler and crossings records under doc/.

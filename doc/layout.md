@@ -259,7 +259,7 @@ The common mode before the step sits 3 to 13 mV higher on the extraction. A scra
 
 ## The converter with the drawn comparator
 
-The converter's configuration does not list the comparator's layout yet. With a [[cell]] layout key for sar_comparator added to it, the hold and trim benches at tt and the convert bench at ff_hot, where the end inputs are one code from clipping, give:
+These runs were made before the converter's configuration listed the comparator's layout, as it now does. With a [[cell]] layout key for sar_comparator added to it, the hold and trim benches at tt and the convert bench at ff_hot, where the end inputs are one code from clipping, give:
 
 | figure | schematic comparator | drawn comparator | bench |
 |---|---|---|---|
