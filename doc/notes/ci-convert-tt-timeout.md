@@ -79,6 +79,15 @@ largest items left are convert_tt (27 minutes of CPU on an idle machine with 16 
 11% fewer time points with 12 us frames), the 60 trim runs,
 and the model bench, whose three runs are also made again by the model fault.
 
+Since then the comparator, ladder and bias are drawn and signed in the converter as their
+extractions, and CI signs five configurations, with the converter's simulations two at a time
+(SARBENCH_THREADS=1 and `signoff run -j 2`). The run on a clean clone of commit 8132bab
+(2026-12-26, with an empty HOME) gave SIGNOFF PASS for all five and took 118.7 minutes of wall
+time and 229.7 CPU-minutes, user and system, as measured by GNU time around `.ci/run`. The
+converter's spec group took 105.3 minutes and its faults 12.0 minutes. That is above the budget
+of 150 CPU-minutes and within 1.3 minutes of the 120 minutes that a CI run is given, so the
+CI time stands in the pending list again.
+
 ## How it was shown
 
 `signoff sim signoff/sar_adc.toml convert_tt --corner tt`, `... power --corner tt`, `... model --corner tt`, `... trim --corner ff_hot` (20 samples) and `... trim_step --corner ss_cold`, each with its own `--out`, on the schematic of comparator, bias, ladder and logic with the drawn core's extraction, and the CI run on a clean clone that followed. For runs 6 and 7: `signoff sim` of trim at tt and ff_hot (20 samples each), trim_step, model, convert and power at tt, convert_tt at tt, convert at ff_hot and model at ss_cold, then the CI runs on commits cf9f136 and 89ba7d5. For runs 8 to 11: the CI runs on commits 38ef41e, eb40f49, 1833d0b and 46629ee, and `signoff sim` of the model at tt before run 9. The scaling of the decision deck was measured with 1, 8 and 16 copies of one tt sample's deck run at once.
