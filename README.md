@@ -80,15 +80,13 @@ mismatch rows take 20 samples at each corner shown.
 
 The figures come from the CI run of `.ci/run` on a clean clone made on 2026-12-25 (SIGNOFF PASS
 for both configurations then signed, 29.3 minutes on 8 cores, commit eb40f49), read from its
-`build/signoff/sar_adc/spec` and `build/signoff/sar_core/spec` folders. The power bench simulates
-the standard cells from the kit's cell netlists, which carry no junction areas or wiring
-capacitance, so the clock's share of the power figure is low. The conversion codes at tt are 2,
-37, 73, 110, 145, 182, 218 and 253 for the inputs centred on codes 4, 39, 74, 110, 145, 181, 216
-and 251, the same with the logic as transistors (convert_tt, TRIM = 32) and as RTL (convert,
-after the production trim). The offset before trim is printed by the trim bench for every sample,
-with TRIM = 32 and the preamp's offset already stored. The sndr figures are estimates, because
-the model's comparator noise comes from `.noise`. The datasheet (doc/datasheet.md) has the
-model's linearity and spectrum.
+`build/signoff/sar_adc/spec` and `build/signoff/sar_core/spec` folders. The conversion codes at
+tt are 2, 37, 73, 110, 145, 182, 218 and 253 for the inputs centred on codes 4, 39, 74, 110, 145,
+181, 216 and 251, the same with the logic as transistors (convert_tt, TRIM = 32) and as RTL
+(convert, after the production trim). The offset before trim is printed by the trim bench for
+every sample, with TRIM = 32 and the preamp's offset already stored. The sndr figures are
+estimates, because the model's comparator noise comes from `.noise`. The datasheet
+(doc/datasheet.md) has the model's linearity and spectrum.
 
 The factor a is below the 0.98 that SAR ADC architecture, Sampling and conversion, asks for at
 cap low: the drawn core puts about 59 fF on TOP besides the array (the top-plate spines and feed

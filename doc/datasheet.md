@@ -197,10 +197,11 @@ Every figure above comes from the CI run of `.ci/run` on a clean clone of commit
 gave SIGNOFF PASS. At that commit the comparator, threshold ladder and bias were schematics, the
 preamp's common-mode loop had no damping, and the drawn core was the only extraction in the
 converter, so the figures describe that design, in the views that their rows name. Later commits
-drew the three cells, damped the loop and sign the converter with the four extractions, and the
-figures here were not taken again from a run of the current design. The plots were drawn by
-`scripts/datasheet_plots.py` from the model records of the CI run on commit 89ba7d5, whose
-figures are the same (`make datasheet-plots MODEL_SPEC=...`). The noise estimate comes from
-`.noise`, and the figures that depend on it (SNDR, ENOB) are estimates. Block characterisation
-records outside CI (the comparator, the sampler sweep and the crossings of process, supply,
-temperature and passives) are in the comparator, sampler and crossings records under doc/.
+drew the three cells and damped the loop, and the converter is now signed with the four
+extractions. The figures here were not taken again from a run of the current design. The plots
+were drawn by `scripts/datasheet_plots.py` from the model records of the CI run on commit
+89ba7d5, whose figures are the same (`make datasheet-plots MODEL_SPEC=...`). The noise estimate
+comes from `.noise`, and the figures that depend on it (SNDR, ENOB) are estimates. Block
+characterisation records outside CI (the comparator, the sampler sweep and the crossings of
+process, supply, temperature and passives) are in the comparator, sampler and crossings records
+under doc/.
