@@ -51,7 +51,14 @@ XAFE VIN VREF SAMPLE CMPCLK BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N
 * DEC drives a flip-flop and the pin
 CDEC DEC 0 15f
 
-.option reltol=1e-4
+* Device bypass and the KLU solver cut the CPU time of a decision by about 40%. The trips of the
+* trim step bench moved by up to 0.12 mV with both, and by up to 0.08 mV with KLU alone, so a
+* trip carries about 0.1 mV of numerical uncertainty whichever solver runs it.
+.option reltol=1e-4 bypass=1 klu
+
+* edge times of SAMPLE and CMPCLK, for a session that moves the supply
+.csparam sample_end={0.5u + edge}
+.csparam clock_end={1u + edge}
 .control
 set num_threads=1
 .endc

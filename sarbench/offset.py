@@ -8,8 +8,8 @@ Each trip is searched first in a narrow window where it is expected, and again i
 window of +-4 mV if the bisection finds it outside. After the trim it is expected within half a
 trim step of VREF/2 plus the drift to the corner. Before the trim, at TRIM = 32, it is expected
 one step per code below the trimmed trip; at a trim code of 32 it is that trip itself, and the
-same decisions are not made again. Where the corner is the trim's own supply and temperature
-(typical), one session serves both searches.
+same decisions are not made again. One session serves both searches: away from the trim's own
+supply and temperature it moves to the corner's, which keeps the sample's mismatch draw.
 """
 
 import argparse
@@ -53,7 +53,20 @@ class TestMode(Session):
         if not match:
             raise SimulationError("the header sets no supply")
         self.vdd = float(match.group(1))
+        self.decisions = 0
         super().__init__(corner.folder / "runs", name, deck_at("decision.sp", header, corner.netlist))
+
+    def move_to(self, vdd, temp):
+        """Another supply and temperature in the same session, which keeps the mismatch draw and
+        saves a second expansion of the circuit. Every source that the deck sets from vdd
+        follows, and each decision then starts from its own operating point."""
+        level = f"{vdd:g}"
+        self.run([f"alter vdd dc = {level}",
+                  f"alter vhigh dc = {level}",
+                  f"alter @vsample[pwl] = [ 0 {level} 0.5u {level} $&sample_end 0 ]",
+                  f"alter @vcmpclk[pwl] = [ 0 0 1u 0 $&clock_end {level} ]",
+                  f"option temp = {temp:g}"], [])
+        self.vdd = vdd
 
     def decide(self, vin, trim):
         if not 0 <= trim < TRIM_CODES:
@@ -61,6 +74,7 @@ class TestMode(Session):
         bits = [f"alter vtr{bit} dc = {self.vdd * ((trim >> bit) & 1):g}" for bit in range(TRIM_BITS)]
         commands = [f"alter vvin dc = {vin:.9g}"] + bits + self.DECISION
         figures = self.run(commands, ["supply", "sample_held", "dec"])
+        self.decisions += 1
         if figures["sample_held"] > figures["supply"] / 2:
             raise SimulationError("test mode did not hold the input")
         return figures["dec"] > figures["supply"] / 2
@@ -102,17 +116,12 @@ def main(argv=sys.argv[1:]):
     try:
         corner = Corner()
         centre = corner.vref / 2
-        trim_header = corner.header_at(TRIM_VDD, TRIM_TEMP)
-        at_trim_conditions = trim_header == corner.header
-        with TestMode(corner, "trim", trim_header) as trimmer:
-            code = trim_search(trimmer, corner, args.decisions)
-            if at_trim_conditions:
-                after, before = corner_offsets(trimmer, code, centre)
-            decisions = trimmer.batches - 1
-        if not at_trim_conditions:
-            with TestMode(corner, "corner", corner.header) as tester:
-                after, before = corner_offsets(tester, code, centre)
-                decisions += tester.batches - 1
+        with TestMode(corner, "trim", corner.header_at(TRIM_VDD, TRIM_TEMP)) as tester:
+            code = trim_search(tester, corner, args.decisions)
+            if (corner.vdd, corner.temp) != (TRIM_VDD, TRIM_TEMP):
+                tester.move_to(corner.vdd, corner.temp)
+            after, before = corner_offsets(tester, code, centre)
+            decisions = tester.decisions
     except (SimulationError, ValueError) as error:
         message = str(error).replace("=", " is ")
         print(f"trim: {message}", file=sys.stderr)

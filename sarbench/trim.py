@@ -2,8 +2,8 @@
 
 The tester holds VIN half a trim step above VREF/2, forces DAC code 128 in test mode so that
 TOP carries the held input, and reads DEC. Raising TRIM raises the threshold, so DEC is 1 for
-every code below the trip and 0 above it. A binary search for the highest code that still
-gives DEC = 1 then lands on the code nearest the offset, because of the half-step bias.
+every code below the trip and 0 above it. A search for the highest code that still gives
+DEC = 1 then lands on the code nearest the offset, because of the half-step bias.
 """
 
 import math
@@ -36,17 +36,47 @@ class TrimOutOfRange(ValueError):
 
 
 def search(decide, decisions=1):
-    """Highest trim code at which DEC is 1, by binary search from the MSB.
+    """Highest trim code at which DEC is 1.
 
-    decide(trim) returns one comparator decision at that code. An offset beyond the trim's
-    reach leaves the search at 0 or 63, and a result at either end cannot be told from such an
-    offset, so both ends raise TrimOutOfRange. Codes 1 to 62 are returned.
+    decide(trim) returns one comparator decision at that code. The offset leaves that code
+    within a step or two of mid-scale on nearly every part, so the search starts at TRIM_MID and
+    steps away from it by 1, 2, 4, ... codes until DEC changes, then bisects the last step. A
+    part within one code of mid-scale takes two decisions where a binary search from the MSB
+    takes six, and the code is the same as that search's whenever DEC falls with the code; a
+    code at an end of the range takes up to ten. An offset beyond the trim's reach leaves the
+    search at 0 or 63, and a result at either end cannot be told from such an offset, so both
+    ends raise TrimOutOfRange. Codes 1 to 62 are returned.
     """
-    code = 0
-    for bit in reversed(range(TRIM_BITS)):
-        trial = code | (1 << bit)
-        if majority(decide, trial, decisions):
-            code = trial
+    def ones(trim):
+        return majority(decide, trim, decisions)
+
+    # DEC is 1 at low and below it and 0 at high and above it; -1 and TRIM_CODES are never decided
+    low, high = -1, TRIM_CODES
+    stride = 1
+    if ones(TRIM_MID):
+        low = TRIM_MID
+        while high - low > 1:
+            trial = min(low + stride, high - 1)
+            if not ones(trial):
+                high = trial
+                break
+            low, stride = trial, 2 * stride
+    else:
+        high = TRIM_MID
+        while high - low > 1:
+            trial = max(high - stride, low + 1)
+            if ones(trial):
+                low = trial
+                break
+            high, stride = trial, 2 * stride
+    while high - low > 1:
+        middle = (low + high) // 2
+        if ones(middle):
+            low = middle
+        else:
+            high = middle
+
+    code = max(low, 0)
     if code in (0, TRIM_CODES - 1):
         raise TrimOutOfRange(code)
     return code

@@ -19,18 +19,14 @@ REFERENCE_WINDOW = 1.28e-3
 DRIFT_WINDOW = 0.64e-3
 
 
-def trips_at(corner, temp, expected, window):
-    """Trip inputs at TRIM = 0 and 63 at the corner's process and supply and at one temperature.
+def trips_at(tester, expected, window):
+    """Trip inputs at TRIM = 0 and 63 at the session's supply and temperature.
 
     expected maps each code to the centre of its search window.
     """
-    name = f"step_{temp}".replace("-", "m")
-    trips = {}
-    with TestMode(corner, name, corner.header_at(corner.vdd, temp)) as tester:
-        for trim in CODES:
-            trips[trim] = trip_near(lambda vin: tester.decide(vin, trim), expected[trim], window,
-                                    RESOLUTION, WIDE_WINDOW)
-    return trips
+    return {trim: trip_near(lambda vin: tester.decide(vin, trim), expected[trim], window, RESOLUTION,
+                            WIDE_WINDOW)
+            for trim in CODES}
 
 
 def step(trips):
@@ -41,11 +37,17 @@ def main():
     try:
         corner = Corner()
         nominal = {trim: corner.vref / 2 + (trim - TRIM_MID) * NOMINAL_STEP for trim in CODES}
-        reference = trips_at(corner, REFERENCE_TEMP, nominal, REFERENCE_WINDOW)
         steps = {}
-        for temp in TEMPERATURES:
-            trips = reference if temp == REFERENCE_TEMP else trips_at(corner, temp, reference, DRIFT_WINDOW)
-            steps[temp] = step(trips)
+        # one session, moved to each temperature in turn
+        with TestMode(corner, "step", corner.header_at(corner.vdd, REFERENCE_TEMP)) as tester:
+            reference = trips_at(tester, nominal, REFERENCE_WINDOW)
+            for temp in TEMPERATURES:
+                if temp == REFERENCE_TEMP:
+                    trips = reference
+                else:
+                    tester.move_to(corner.vdd, temp)
+                    trips = trips_at(tester, reference, DRIFT_WINDOW)
+                steps[temp] = step(trips)
     except (SimulationError, ValueError) as error:
         message = str(error).replace("=", " is ")
         print(f"trim_step: {message}", file=sys.stderr)

@@ -58,15 +58,27 @@ def test_search_keeps_the_codes_next_to_the_ends(code):
 
 
 class FakeTester:
-    """Test-mode decisions of a noiseless comparator, counted as a session counts its batches."""
+    """Test-mode decisions of a noiseless comparator, counted as a session counts its batches.
 
-    def __init__(self, offset, step=STEP):
+    moved maps a temperature to the offset and step that the comparator has there.
+    """
+
+    def __init__(self, offset, step=STEP, moved=None):
         self.offset = offset
         self.step = step
+        self.moved = moved or {}
+        self.moves = []
         self.batches = 1
+        self.decisions = 0
+
+    def move_to(self, vdd, temp):
+        self.batches += 1
+        self.moves.append((vdd, temp))
+        self.offset, self.step = self.moved.get(temp, (self.offset, self.step))
 
     def decide(self, vin, trim):
         self.batches += 1
+        self.decisions += 1
         return vin > VREF / 2 + (trim - TRIM_MID) * self.step + self.offset
 
     def __enter__(self):
@@ -81,6 +93,8 @@ class FakeCorner:
 
     def __init__(self, header):
         self.header = header
+        vdd, temp = header.split()[1::2]
+        self.vdd, self.temp = float(vdd), float(temp)
 
     def header_at(self, vdd, temp):
         return f"vdd {vdd:g} temp {temp:g}"
@@ -104,20 +118,29 @@ def test_offset_fails_on_a_trim_out_of_range(monkeypatch, capsys):
 
 
 @pytest.mark.parametrize("header", ["vdd 1.8 temp 27", "vdd 1.98 temp 125"])
-def test_offset_opens_a_corner_session_only_away_from_the_trim_conditions(header, monkeypatch, capsys):
+def test_offset_moves_its_session_only_away_from_the_trim_conditions(header, monkeypatch, capsys):
     sessions = []
 
+    # the offset drifts by 0.5 mV to the hot corner, after the trim found at 27 C
     def open_session(corner, name, session_header):
-        sessions.append((name, session_header))
-        return FakeTester(-0.3e-3)
+        sessions.append((session_header, FakeTester(-0.3e-3, moved={125: (0.2e-3, STEP)})))
+        return sessions[-1][1]
 
     monkeypatch.setattr(sarbench.offset, "Corner", lambda: FakeCorner(header))
     monkeypatch.setattr(sarbench.offset, "TestMode", open_session)
     assert sarbench.offset.main([]) == 0
-    names = [name for name, _ in sessions]
-    assert names == (["trim"] if header == "vdd 1.8 temp 27" else ["trim", "corner"])
-    printed = capsys.readouterr().out
-    assert "trim_code = 32" in printed and "offset_mv = -0.30" in printed
+    [(session_header, tester)] = sessions
+    assert session_header == "vdd 1.8 temp 27"
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["trim_code"] == "32"
+    if header == "vdd 1.8 temp 27":
+        assert tester.moves == []
+        assert float(printed["offset_mv"]) == pytest.approx(-0.3, abs=0.04)
+    else:
+        assert tester.moves == [(1.98, 125)]
+        assert float(printed["offset_mv"]) == pytest.approx(0.2, abs=0.04)
+    # two decisions for the trim and five for the trip, none for the move
+    assert printed["decisions"] == "7"
 
 
 @pytest.mark.parametrize("offset, code", [(0.25e-3, 32), (-0.3e-3, 32), (-1.9e-3, 34), (1.7e-3, 30)])
@@ -150,8 +173,43 @@ def test_search_counts_decisions():
         calls.append(trim)
         return trim < 20
 
+    # 32, 31, 29, 25 and 17 bracket the trip, and 21, 19 and 20 bisect the bracket
     assert search(decide, decisions=15) == 19
-    assert len(calls) == 6 * 15
+    assert len(calls) == 8 * 15
+
+
+@pytest.mark.parametrize("trip, decisions", [(33, 2), (32, 2), (34, 4), (31, 4)])
+def test_search_near_mid_scale_takes_few_decisions(trip, decisions):
+    calls = []
+
+    def decide(trim):
+        calls.append(trim)
+        return trim < trip
+
+    assert search(decide) == trip - 1
+    assert len(calls) == decisions
+
+
+def binary_search(decide):
+    """The search from the MSB that the production trim used before."""
+    code = 0
+    for bit in reversed(range(6)):
+        if decide(code | (1 << bit)):
+            code |= 1 << bit
+    return code
+
+
+@pytest.mark.parametrize("trip", range(65))
+def test_search_gives_the_code_of_a_binary_search(trip):
+    # DEC is 1 below the trip code and 0 from it upwards, for every place of the trip
+    decide = lambda trim: trim < trip
+    expected = binary_search(decide)
+    if expected in (0, 63):
+        with pytest.raises(TrimOutOfRange) as error:
+            search(decide)
+        assert error.value.code == expected
+    else:
+        assert search(decide) == expected
 
 
 def test_majority_outvotes_a_flipped_decision():
@@ -238,10 +296,11 @@ def test_trim_step_searches_near_the_trips_at_27c(monkeypatch, capsys):
             return temp
 
     def open_session(corner, name, temp):
-        testers.append(FakeTester(offsets[temp], steps[temp]))
+        moved = {other: (offsets[other], steps[other]) for other in (-40, 125)}
+        testers.append(FakeTester(offsets[temp], steps[temp], moved))
         return testers[-1]
 
-    monkeypatch.setattr(trim_step, "Corner", lambda: Corner("unused"))
+    monkeypatch.setattr(trim_step, "Corner", lambda: Corner("vdd 1.8 temp 27"))
     monkeypatch.setattr(trim_step, "TestMode", open_session)
     assert trim_step.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -249,5 +308,8 @@ def test_trim_step_searches_near_the_trips_at_27c(monkeypatch, capsys):
     for temp, label in ((-40, "m40c"), (27, "27c"), (125, "125c")):
         assert float(printed[f"step_mv_{label}"]) == pytest.approx(steps[temp] * 1e3, abs=0.02 / 63)
     assert float(printed["drift_pct"]) == pytest.approx(0.5, abs=0.1)
-    # 7 halvings for each code at 27 C, then 6 at each other temperature
-    assert [tester.batches - 1 for tester in testers] == [14, 12, 12]
+    # one session at 27 C, moved to -40 and 125 C; 7 halvings for each code at 27 C, then 6 at
+    # each other temperature
+    [tester] = testers
+    assert tester.moves == [(1.8, -40), (1.8, 125)]
+    assert tester.decisions == 14 + 12 + 12

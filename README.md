@@ -217,10 +217,12 @@ plate near -0.56 V. The production trim holds VIN near VREF/2 and forces code 12
 ## Production trim
 
 The trim is searched once at 1.8 V and 27 C in test mode, with TCODE = 128 and VIN half a trim
-step above VREF/2, so that the search rounds to the nearest code. A binary search from the MSB
-finds the highest TRIM at which DEC is still 1. In production each step takes the majority of
-15 decisions, because comparator noise is comparable to a trim step. ngspice devices are silent
-in transient, so the benches take one decision a step. The procedure is `sarbench/trim.py`.
+step above VREF/2, so that the search rounds to the nearest code. The search finds the highest
+TRIM at which DEC is still 1. It starts at TRIM = 32 and moves away by 1, 2, 4, ... codes until
+DEC changes, then bisects the last move, so a part within one code of mid-scale takes two steps
+where a binary search takes six, and both find the same code. In production each step takes the
+majority of 15 decisions, because comparator noise is comparable to a trim step. ngspice devices
+are silent in transient, so the benches take one decision a step. The procedure is `sarbench/trim.py`.
 
 A search that ends at code 0 or 63 cannot be told from an offset beyond the trim's reach, so the
 procedure reports both ends as out of range and the trim fails. The codes it returns lie in 1 to

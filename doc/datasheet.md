@@ -136,9 +136,11 @@ near -0.56 V.
 ## Production trim
 
 The trim is searched once at 1.8 V and 27 C in test mode, with TCODE = 128 and VIN half a trim
-step (0.4 mV) above VREF/2, so that the search rounds to the nearest code. A binary search from
-the MSB finds the highest TRIM at which DEC is still 1, taking the majority of 15 decisions at
-each step because the comparator noise is about a quarter of a step. A search that ends at code 0
+step (0.4 mV) above VREF/2, so that the search rounds to the nearest code. The search finds the
+highest TRIM at which DEC is still 1, taking the majority of 15 decisions at each step because the
+comparator noise is about a quarter of a step. It starts at TRIM = 32 and moves away by 1, 2, 4,
+... codes until DEC changes, then bisects the last move, so a part within one code of mid-scale
+takes two steps where a binary search takes six, and both find the same code. A search that ends at code 0
 or 63 means that the offset lies beyond the trim's reach, and the part fails. The trim step is
 0.8 mV, and the 64 codes cover about +-25 mV.
 
