@@ -51,9 +51,9 @@ XAFE VIN VREF SAMPLE CMPCLK BP_N8 BP_N7 BP_N6 BP_N5 BP_N4 BP_N3 BP_N2 BP_N1 BP_N
 * DEC drives a flip-flop and the pin
 CDEC DEC 0 15f
 
-* Device bypass and the KLU solver cut the CPU time of a decision by about 40%. The trips of the
-* trim step bench moved by up to 0.12 mV with both, and by up to 0.08 mV with KLU alone, so a
-* trip carries about 0.1 mV of numerical uncertainty whichever solver runs it.
+* Device bypass and the KLU solver cut the CPU time of a decision by about 40%. On the 20 mismatch
+* samples at ss_cold the trips after trim came within 0.12 mV of those at reltol 1e-5, where the
+* sparse solver alone at 1e-4 was up to 0.88 mV away (design note "Trip points at reltol 1e-4").
 .option reltol=1e-4 bypass=1 klu
 
 * edge times of SAMPLE and CMPCLK, for a session that moves the supply

@@ -55,40 +55,40 @@ def deck_at(name, header, cells, views=None, **values):
     return "\n".join([title, header, cells, set_params(inline(body), **values)])
 
 
-# The eight inputs of the conversion rows go through convert_tt.sp in runs of two frames, because
-# one run of all eight takes over 20 minutes with the logic as transistors.
+# The eight inputs of the conversion rows go through convert_tt.sp in two runs of four frames.
+# One run of all eight takes over 20 minutes with the logic as transistors, and each run expands
+# the gate-level netlist anew, which costs a minute of CPU.
 FRAME_US = 12
-PAIRS = ((4, 39), (74, 110), (145, 181), (216, 251))
+RUNS = ((4, 39, 74, 110), (145, 181, 216, 251))
 
 
-def pair_deck(header, cells, pair, views=None, **values):
-    """convert_tt.sp cut to two frames that convert the inputs centred on the codes of pair."""
-    first, second = pair
+def run_deck(header, cells, codes, views=None, **values):
+    """convert_tt.sp cut to the frames that convert the inputs centred on codes, in that order."""
     frames = {
-        "foreach k 4 39 74 110 145 181 216 251": f"foreach k {first} {second}",
+        "foreach k 4 39 74 110 145 181 216 251": "foreach k " + " ".join(str(code) for code in codes),
         # the last result is read 0.5 us into the frame after it
-        f"tran 20n {8 * FRAME_US + 1}u": f"tran 20n {2 * FRAME_US + 1}u",
+        f"tran 20n {8 * FRAME_US + 1}u": f"tran 20n {len(codes) * FRAME_US + 1}u",
     }
-    inputs = {"vin0": (first + 0.5) * LSB, "vin1": (second + 0.5) * LSB}
+    inputs = {f"vin{index}": (code + 0.5) * LSB for index, code in enumerate(codes)}
     return deck_at("convert_tt.sp", header, cells, views={**(views or {}), **frames}, **inputs, **values)
 
 
 def convert_eight(header, cells, folder, views=None, executor=None, **values):
     """Figures of the eight inputs (code_K and residue_K for each code K), and the smallest a,
-    from four runs of two frames.
+    from the runs of RUNS.
 
     The runs go to executor, side by side with whatever else it runs, or else one after the other.
     """
-    names = [[f"{figure}_{k}" for k in pair for figure in ("code", "residue")] + ["a"] for pair in PAIRS]
+    names = [[f"{figure}_{k}" for k in codes for figure in ("code", "residue")] + ["a"] for codes in RUNS]
 
-    def convert_pair(index):
-        simulator = Simulator(Path(folder) / f"pair{index}", timeout=1800)
-        return simulator.run(pair_deck(header, cells, PAIRS[index], views, **values), names[index])
+    def convert_run(index):
+        simulator = Simulator(Path(folder) / f"run{index}", timeout=1800)
+        return simulator.run(run_deck(header, cells, RUNS[index], views, **values), names[index])
 
     if executor is None:
-        results = [convert_pair(index) for index in range(len(PAIRS))]
+        results = [convert_run(index) for index in range(len(RUNS))]
     else:
-        futures = [executor.submit(convert_pair, index) for index in range(len(PAIRS))]
+        futures = [executor.submit(convert_run, index) for index in range(len(RUNS))]
         results = [future.result() for future in futures]
     figures = {}
     for result in results:

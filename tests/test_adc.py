@@ -1,6 +1,6 @@
 import pytest
 
-from sarbench.adc import PAIRS, RTL_VIEW, deck_at, inline, pair_deck, set_params
+from sarbench.adc import RTL_VIEW, RUNS, deck_at, inline, run_deck, set_params
 from sarbench.convert import figures
 from sarbench.measure import TEST_CODES, MeasurementError
 from sarbench.spice import ROOT, SimulationError, Simulator
@@ -35,16 +35,23 @@ def test_deck_at_missing_view_fails():
         deck_at("hold.sp", "* header", "* cells", views=RTL_VIEW)
 
 
-def test_pair_deck_converts_two_inputs_in_two_frames():
-    deck = pair_deck("* header", "* cells", (145, 181), trim=32)
+def test_run_deck_converts_two_inputs_in_two_frames():
+    deck = run_deck("* header", "* cells", (145, 181), trim=32)
     assert "foreach k 145 181\n" in deck
     assert "tran 20n 25u\n" in deck
     assert "tran 20n 97u" not in deck
     assert ".param vin0=0.682031 vin1=0.850781 " in deck
 
 
-def test_pairs_cover_the_eight_inputs():
-    assert sorted(code for pair in PAIRS for code in pair) == sorted(TEST_CODES)
+def test_run_deck_converts_four_inputs_in_four_frames():
+    deck = run_deck("* header", "* cells", (145, 181, 216, 251), trim=32)
+    assert "foreach k 145 181 216 251\n" in deck
+    assert "tran 20n 49u\n" in deck
+    assert ".param vin0=0.682031 vin1=0.850781 vin2=1.01484 vin3=1.17891\n" in deck
+
+
+def test_runs_cover_the_eight_inputs():
+    assert sorted(code for codes in RUNS for code in codes) == sorted(TEST_CODES)
 
 
 def test_conversion_figures():
@@ -68,8 +75,8 @@ STUB_FIGURES = ["code_4", "code_39", "residue_4", "residue_39", "a"]
 HEADER = "* stub\n.param vdd=1.8\n.param vref=1.2\n"
 
 
-def test_pair_deck_reads_codes_and_last_residues(tmp_path):
-    deck = pair_deck(HEADER, "* no cells", (4, 39), STUB_VIEW, trim=32)
+def test_run_deck_reads_codes_and_last_residues(tmp_path):
+    deck = run_deck(HEADER, "* no cells", (4, 39), STUB_VIEW, trim=32)
     figures = Simulator(tmp_path, timeout=120).run(deck, STUB_FIGURES)
     assert figures["code_4"] == 2
     assert figures["code_39"] == 37
@@ -79,13 +86,13 @@ def test_pair_deck_reads_codes_and_last_residues(tmp_path):
     assert figures["a"] == pytest.approx(0.98, abs=1e-4)
 
 
-def test_pair_deck_without_a_last_decision_fails(tmp_path):
+def test_run_deck_without_a_last_decision_fails(tmp_path):
     stub = (ROOT / "tests/cases/convert_stub.spice").read_text()
     eighth = "11u 0 11.002u 1.8 11.5u 1.8 11.502u 0 "
     assert stub.count(eighth) == 1
     short = tmp_path / "seven_decisions.spice"
     short.write_text(stub.replace(eighth, ""))
     view = {".include $ROOT/spice/sar_adc.spice": f".include {short}"}
-    deck = pair_deck(HEADER, "* no cells", (4, 39), view, trim=32)
+    deck = run_deck(HEADER, "* no cells", (4, 39), view, trim=32)
     with pytest.raises(SimulationError):
         Simulator(tmp_path / "run", timeout=120).run(deck, STUB_FIGURES)

@@ -107,8 +107,8 @@ with their reasons in `signoff/pending`, which CI prints.
 ## Usage
 
 Convert the eight test inputs at the typical corner and print the codes. The logic runs as
-transistors, so the bench splits the inputs into four runs of two 12 us frames side by side,
-which take about 7 minutes on an idle machine:
+transistors, so the bench splits the inputs into two runs of four 12 us frames side by side,
+which take about 10 minutes on an idle machine:
 
 ```
 make convert
@@ -234,11 +234,13 @@ and to 200 uV at TRIM = 32. Each bisection first searches a narrow window where 
 expected: 0.64 mV about VREF/2 after the trim, and 0.8 mV about the trimmed trip less one step
 per code before it. A trip outside that window is searched again within 4 mV. The window's ends
 are decided only when the bisection closes on one of them, and at a trim code of 32 the trip
-before the trim is the one after it. At typical, where the corner is the trim's own supply and
-temperature, one ngspice session serves the trim and both trips. A sample then takes 11 to 14
-decisions. The trim step bench (`sarbench/trim_step.py`) searches the trips at TRIM = 0 and 63 at
-27 C first, within 1.28 mV of where the design step puts them, and those at -40 and 125 C
-within 0.64 mV of the trips at 27 C.
+before the trim is the one after it. One ngspice session serves the trim and both trips. Away
+from the trim's own supply and temperature it moves to the corner's by `alter` and `option temp`,
+which keeps the sample's mismatch and gave the same trips as a session of its own. A sample
+that trims to code 31 or 32 then takes 7 decisions. The trim step bench (`sarbench/trim_step.py`)
+moves one session through its temperatures. It searches the trips at TRIM = 0 and 63 at 27 C
+first, within 1.28 mV of where the design step puts them, and those at -40 and 125 C within 0.64
+mV of the trips at 27 C.
 
 ## Model
 
@@ -287,7 +289,7 @@ all 255 transitions by bisection with its noise off. The record goes to `transit
 run's folder, and the DNL, INL and missing codes are printed.
 
 The conversion bench `convert` (`sarbench/convert.py`) runs the same block simulations, through
-the same functions, side by side with its trim and its four pairs of transistor conversions, in
+the same functions, side by side with its trim and its two runs of transistor conversions, in
 four ngspice threads in all. The model then converts the same eight inputs at the trim code that
 the bench found, with its noise off, because ngspice transients carry no device noise. The bench
 prints each input's model code, its residue from the transistors and from the model, and their

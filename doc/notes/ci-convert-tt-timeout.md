@@ -91,3 +91,46 @@ CI time stands in the pending list again.
 ## How it was shown
 
 `signoff sim signoff/sar_adc.toml convert_tt --corner tt`, `... power --corner tt`, `... model --corner tt`, `... trim --corner ff_hot` (20 samples) and `... trim_step --corner ss_cold`, each with its own `--out`, on the schematic of comparator, bias, ladder and logic with the drawn core's extraction, and the CI run on a clean clone that followed. For runs 6 and 7: `signoff sim` of trim at tt and ff_hot (20 samples each), trim_step, model, convert and power at tt, convert_tt at tt, convert at ff_hot and model at ss_cold, then the CI runs on commits cf9f136 and 89ba7d5. For runs 8 to 11: the CI runs on commits 38ef41e, eb40f49, 1833d0b and 46629ee, and `signoff sim` of the model at tt before run 9. The scaling of the decision deck was measured with 1, 8 and 16 copies of one tt sample's deck run at once.
+
+## The landing CI on two cores
+
+The CI run that followed on the landing machine, which has two cores, was stopped at its limit of
+120 minutes: the converter's spec group alone took 6815 s there, and its faults had not finished.
+
+Three causes were found by profiling single decks with `rusage` and perf:
+- ngspice expands the kit's transistors in a time that grows with the square of their number,
+  because each instance carries its own copy of the device's model bins. The decision deck (about
+  430 transistors) takes 5 to 7 s to load, and a deck with the logic as transistors (about 1,350)
+  60 to 75 s. Every test-mode session and every separate run pays this once.
+- At a decision the time step is held near 100 ps for 12 ns, and the 430 analog transistors are
+  evaluated at every iteration, most of them static (the ladder's trim switches and decoder).
+- The trim search took six decisions on every part, although 57 of the 60 samples trimmed to code
+  32 or 33.
+
+The changes:
+- The transient decks of the converter's benches run with `.option bypass=1 klu` (device bypass
+  and the KLU solver). In `signoff sim` runs at tt, seven benches at once on this machine, their
+  CPU time fell by 26% (hold) to 46% (trim step); convert took 461 s against 846 s and power 514 s
+  against 905 s.
+  The noise deck keeps the sparse solver, which KLU breaks.
+- The production trim search starts at TRIM = 32 and moves away by 1, 2, 4, ... codes until DEC
+  changes, then bisects the last move. It gives the binary search's code for every place of the
+  trip, in two decisions for codes 31 and 32 and four for 33. A trim run at ss_cold took 7
+  decisions instead of 11.
+- The offset bench keeps one test-mode session and moves it from 1.8 V and 27 C to the corner's
+  supply and temperature by `alter` and `option temp`, and the trim step bench moves one session
+  through its three temperatures. Trims and trips at ss_cold and ff_hot (two samples each) and
+  the trim steps at ss_cold and ff_hot were exactly the same as with a session of their own.
+- convert_tt and convert run the eight inputs as two runs of four frames instead of four runs of
+  two, which saves two expansions of the gate-level netlist in convert_tt.
+
+What the solver options changed: the trips of the trim step bench moved by up to 0.12 mV (ss, 125
+C), and by up to 0.08 mV with KLU alone. The offsets after trim moved by up to 0.8 mV on two
+samples at ss_cold, where the earlier deck was itself up to 0.88 mV from a run at reltol 1e-5 and
+the new one within 0.12 mV (design note "Trip points at reltol 1e-4"). Residues of the
+conversions moved by at most 0.003 LSB with the same codes, and the DNL at the carries by 0.002
+LSB. Power at tt read 4.87 uW against 5.00 uW, because the frame at 0.6 V, whose first decision
+starts from a balance within the offset, read 4.85 uW against 5.28 uW. The other two frames agree
+within 0.01 uW. How long a latch takes to leave a near balance is decided by numerical error in
+both runs, since ngspice transients carry no device noise, so that frame's figure is not a
+property of the design to better than about 10%.
