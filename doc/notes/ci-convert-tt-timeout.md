@@ -134,3 +134,18 @@ starts from a balance within the offset, read 4.85 uW against 5.28 uW. The other
 within 0.01 uW. How long a latch takes to leave a near balance is decided by numerical error in
 both runs, since ngspice transients carry no device noise, so that frame's figure is not a
 property of the design to better than about 10%.
+
+The run of `.ci/run` on a clean clone of commit be2f743 (2026-12-26, with an empty HOME, on the
+machine with 8 cores, the converter's sign-off two simulations at a time) gave SIGNOFF PASS for
+all five configurations in 54.8 minutes of wall time and 104.3 CPU-minutes (GNU time, user and
+system), against 118.7 minutes and 229.7 CPU-minutes on commit 8132bab. The converter's spec
+group took 44.1 minutes and its faults 9.4. convert_tt ended after 14.3 minutes (31 before),
+convert after 15.5 (36), the 60 trim runs took 12.8 minutes (40) and the dnl runs 4.7 (9). CI is
+within its budget of 150 CPU-minutes and the 120 minutes that a run is given, but not within the
+30 minutes that the specification aims at, so the CI time stays in the pending list. A machine
+with two cores was not measured.
+
+These figures come from `signoff sim` runs of single benches in scratch worktrees with
+SARBENCH_THREADS=1 (logs under /tmp, not kept), from rusage and perf on copies of the decks that
+those runs wrote, from a full `signoff run -j 6 signoff/sar_adc.toml` on a clean clone of commit
+41dbd94 (SIGNOFF PASS, 21.9 minutes, 118.9 CPU-minutes) and from the CI run on be2f743.
